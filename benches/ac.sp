@@ -1,0 +1,85 @@
+* ac: open-loop gain, unity-gain frequency and phase margin with the stage load
+.include ../ip/gs_analog.sp
+.include fixtures/stage.sp
+.param trim_code=32 level=0 insert=0
+.include fixtures/static.sp
+
+.control
+op
+let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
+if gates_ok eq 0
+  echo "error: switch gates are not at their amplify-phase levels"
+  quit 1
+end
+let out_cm = (v(outp) + v(outn))/2
+let out_diff = 1000*(v(outp) - v(outn))
+echo "out_cm_v = $&out_cm"
+echo "out_diff_mv = $&out_diff"
+
+* headroom of the core
+let m1_margin = 1000*(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+let m3_margin = 1000*(@n.xdut.xcore.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss])
+let m5_margin = 1000*(abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vdss]))
+let m7_vsd = 1000*(v(vdda) - v(xdut.pcs_p))
+let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+echo "m1_margin_mv = $&m1_margin"
+echo "m3_margin_mv = $&m3_margin"
+echo "m5_margin_mv = $&m5_margin"
+echo "m7_vsd_mv = $&m7_vsd"
+echo "tail_ua = $&tail_ua"
+let supply_ua = -1e6*i(vdda)
+echo "supply_ua = $&supply_ua"
+
+* open loop
+ac dec 20 1 10G
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain_mag = abs(gain)
+let gain_phase = 180/pi * cph(gain)
+meas ac gain_dc find gain_mag at=10
+meas ac ugf_hz when gain_mag=1 fall=1
+meas ac phase_ugf find gain_phase when gain_mag=1 fall=1
+let gain_db = 20*log10(gain_dc)
+let ugf_mhz = ugf_hz/1e6
+let pm_deg = 180 + phase_ugf
+echo "gain_db = $&gain_db"
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+
+* tail current against the input common mode
+* The inputs are moved from vcmi in 25 mV steps, and the replica loop should hold the tail.
+alter vcm_shift_p = -0.05
+alter vcm_shift_n = -0.05
+op
+let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+echo "tail_m50_ua = $&tail_ua"
+echo "vtg_m50_v = $&v(xdut.vtg)"
+
+alter vcm_shift_p = -0.025
+alter vcm_shift_n = -0.025
+op
+let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+echo "tail_m25_ua = $&tail_ua"
+echo "vtg_m25_v = $&v(xdut.vtg)"
+
+alter vcm_shift_p = 0
+alter vcm_shift_n = 0
+op
+let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+echo "tail_0_ua = $&tail_ua"
+echo "vtg_0_v = $&v(xdut.vtg)"
+
+alter vcm_shift_p = 0.025
+alter vcm_shift_n = 0.025
+op
+let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+echo "tail_p25_ua = $&tail_ua"
+echo "vtg_p25_v = $&v(xdut.vtg)"
+
+alter vcm_shift_p = 0.05
+alter vcm_shift_n = 0.05
+op
+let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+echo "tail_p50_ua = $&tail_ua"
+echo "vtg_p50_v = $&v(xdut.vtg)"
+.endc
+.end

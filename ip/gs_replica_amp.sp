@@ -1,0 +1,28 @@
+* gs_replica_amp: holds the replica drain at vpc by driving the tail gates
+.subckt gs_replica_amp vdda vss rep vpc vtg ib ibc itrim
+
+* reference and cascode bias, 10 uA each
+XMPA ib ib vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; unit of every mirror below
+XMPK ibc ibc vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; weak, so the cascode gates sit near 0.45 V and the mirrors keep 0.3 V
+
+* I_C into the replica, 150 uA
+XMPO c ib vdda vdda sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u   ; sixteen units, one more than 150/10 for its lower V_SD
+XMPOC rep ibc c vdda sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u  ; cascode keeps I_C flat against rep
+
+* trim reference, 15 uA
+XMPT t ib vdda vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; I_C/10, so the trim follows the tail
+XMPTC itrim ibc t vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* five-transistor amplifier
+XMTAIL s ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
+XMIN1 d1 rep s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; long and narrow, so V_SG lifts the output range to 0.75 V
+XMIN2 vtg vpc s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLD1 d1 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLD2 vtg d1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* Miller compensation
+* The replica is the inverting second stage, so the cap splits the vtg and rep poles; the resistor cancels the right-half-plane zero.
+XCC vtg z cap_cmim w=25u l=25u   ; about 0.95 pF, for a loop unity gain near 20 MHz
+XRZ z rep vss rppd w=1u l=12u    ; about 4 kOhm, near 1/g_m of the replica
+
+.ends gs_replica_amp

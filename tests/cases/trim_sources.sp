@@ -1,0 +1,2 @@
+* sources stand-in
+vsrc src 0 0

@@ -1,0 +1,70 @@
+"""Production offset trim of the OTA."""
+
+import math
+import numbers
+from dataclasses import dataclass
+
+CODE_MIN = 0
+CODE_MAX = 63
+ZERO_TRIM = 31.5
+STEP_MV = -0.38
+READING_MAX_MV = 100.0
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    raw_mv: float
+    code: int
+    offset_mv: float
+    readings: tuple
+
+
+def check_reading(code, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise TrimError(f"code {code}: reading {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise TrimError(f"code {code}: reading is {value}")
+    if abs(value) > READING_MAX_MV:
+        raise TrimError(f"code {code}: reading of {value:g} mV is beyond {READING_MAX_MV:g} mV, "
+                        "so the measurement is railed or garbled")
+    return value
+
+
+def trim(measure, step_mv=STEP_MV):
+    """Pick the code with the smallest offset, given measure(code) -> input offset in mV.
+
+    The untrimmed offset is the mean of codes 31 and 32, which straddle zero
+    trim. The code that cancels it and its two neighbours are measured and the
+    best one is kept, so a DNL of up to one step costs nothing.
+    """
+    if isinstance(step_mv, bool) or not isinstance(step_mv, numbers.Real) \
+            or not math.isfinite(step_mv) or step_mv == 0:
+        raise TrimError(f"step_mv must be a finite non-zero number, not {step_mv!r}")
+
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            readings[code] = check_reading(code, measure(code))
+        return readings[code]
+
+    raw = 0.5 * (read(31) + read(32))
+    target = min(CODE_MAX, max(CODE_MIN, math.floor(ZERO_TRIM - raw / step_mv + 0.5)))
+
+    # the computed code wins a tie
+    candidates = [code for code in (target, target - 1, target + 1) if CODE_MIN <= code <= CODE_MAX]
+    code = min(candidates, key=lambda candidate: abs(read(candidate)))
+    return TrimResult(raw_mv=raw, code=code, offset_mv=readings[code], readings=tuple(readings.items()))
+
+
+def span(measure, raw_mv):
+    """Return the offsets at codes 0 and 63 less the untrimmed offset, in mV."""
+    raw_mv = check_reading("raw", raw_mv)
+    low = check_reading(CODE_MIN, measure(CODE_MIN)) - raw_mv
+    high = check_reading(CODE_MAX, measure(CODE_MAX)) - raw_mv
+    return low, high
