@@ -25,8 +25,6 @@ xcmfb vddd vss outp outn vlg vcm vbl ph1 ph1_n ph2 ph2_n gs_cmfb
 xclocks vddd vss ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n gs_clock_drivers
 
 * wire estimates between blocks
-Cw_outp outp vss 30f   ; estimated wiring to the stage
-Cw_outn outn vss 30f
 Cw_inp inp vss 10f
 Cw_inn inn vss 10f
 Cw_vlg vlg vss 10f

@@ -31,8 +31,11 @@ XCCM vcmi vss cap_cmim w=30u l=30u   ; holds vcmi against the sampling kicks
 * vbl from a replica load held at vpl
 * Both inputs are shifted down by matched followers first, because an NMOS pair at vdda - 80 mV has no headroom for its load.
 XM7B xl vbl vdda vdda sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; one finger of M7
-XMNL xc ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u        ; 40 uA, an eighth of a side with the trim current
-XMNLC xl fa xc vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u      ; cascode, so the sink sees about the V_DS of its diode and not 1.1 V
+XMPLR lr pd vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNLRC lr fa lrc vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNLR lrc lr vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; its own low-voltage cascode reference, so it sits at the V_DS of the sink
+XMNL xc lr vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u        ; 40 uA, an eighth of a side with the trim current
+XMNLC xl fa xc vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u      ; cascode, so the sink sees about 0.25 V and not 1.1 V
 XMFA vdda xl fa vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMFB vdda vpl fb vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMSA fa ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -15,10 +15,10 @@ XMPTC itrim ibc t vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u 
 
 * five-transistor amplifier
 XMTAIL s ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
-XMIN1 d1 rep s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; long and narrow, so V_SG lifts the output range to 0.75 V
+XMIN1 d1 rep s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; narrow, so V_SG lifts the output range to about 0.8 V
 XMIN2 vtg vpc s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLD1 d1 d1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLD2 vtg d1 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLD1 d1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for gain, the systematic offset moves the replica drain
+XMLD2 vtg d1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * Miller compensation
 * The replica is the inverting second stage, so the cap splits the vtg and rep poles; the resistor cancels the right-half-plane zero.

@@ -1,0 +1,34 @@
+* cmrr: common-mode rejection at 1 MHz and at DC, with mismatch
+.include ../ip/gs_analog.sp
+.include fixtures/stage.sp
+.param trim_code=32 level=0 insert=0
+.include fixtures/static.sp
+
+.control
+op
+let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
+if gates_ok eq 0
+  echo "error: switch gates are not at their amplify-phase levels"
+  quit 1
+end
+
+* differential gain
+ac dec 5 10 1e6
+let a_dm = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
+meas ac a_dm_dc find a_dm at=10
+meas ac a_dm_1m find a_dm at=1e6
+set a_dm_dc = "$&a_dm_dc"
+set a_dm_1m = "$&a_dm_1m"
+
+* common mode to differential output
+alter vac_n ac = 0.5
+ac dec 5 10 1e6
+let a_cm = abs((v(outp) - v(outn)) / ((v(inp) + v(inn))/2))
+meas ac a_cm_dc find a_cm at=10
+meas ac a_cm_1m find a_cm at=1e6
+let cmrr_dc_db = 20*log10($a_dm_dc/a_cm_dc)
+let cmrr_db = 20*log10($a_dm_1m/a_cm_1m)
+echo "cmrr_db = $&cmrr_db"
+echo "cmrr_dc_db = $&cmrr_dc_db"
+.endc
+.end

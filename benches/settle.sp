@@ -1,0 +1,25 @@
+* settle: 0.1 % settling of the stage after a -0.125 V to +0.125 V input step
+.include ../ip/gonfalon_swing.sp
+.include ../ip/gs_analog.sp
+.include fixtures/stage.sp
+.include fixtures/clocked.sp
+
+Vdda vdda 0 {vdd}
+
+* -0.125 V until the amplify phase of conversion 7, then +0.125 V for conversion 8
+Vin vin 0 pwl(0 -0.125 494.22n -0.125 494.27n 0.125)
+
+* clock held in the amplify phase of conversion 8
+* Conversion 8 opens at 511.72 ns, and its amplify phase at 542.97 ns. Hold rises in state 8,
+* so the counter stays there and ph2 stays high for the final value.
+Vhold hold_source 0 pwl(0 0 544n 0 544.05n {vddd})
+
+.control
+option method=gear reltol=1e-4
+save v(outp) v(outn) v(ph2)
+tran 20p 770n 480n
+let vod = v(outp) - v(outn)
+set wr_singlescale
+wrdata settle.txt vod v(ph2)
+.endc
+.end
