@@ -1,8 +1,8 @@
 * gs_trim_dac: 6-bit steered offset trim, mirrored from I_C
 .subckt gs_trim_dac vddd vss ncs_p ncs_n iref trim0 trim1 trim2 trim3 trim4 trim5
 
-* reference, 15 uA into 15 units
-XMREF iref iref vss vss sg13_lv_nmos w=15u l=2u ng=15 ad=3p as=3p pd=22u ps=22u   ; unit 1u/2u at 1 uA, 63 units span 14 mV at 4.4 mS
+* reference, 15 uA into 12 units
+XMREF iref iref vss vss sg13_lv_nmos w=12u l=2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u   ; unit 1u/2u at 1.25 uA, so 63 units span 14 mV at 27 C
 
 * binary sinks
 XMS0 d0 iref vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
