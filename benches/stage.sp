@@ -5,6 +5,7 @@
 .include fixtures/clocked.sp
 
 Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Vhold hold_source 0 0
 
 * one differential input a conversion, changed in the amplify phase
@@ -30,5 +31,10 @@ let supply_w = -(i(vdda)*v(vdda) + i(vddd)*v(vddd))
 meas tran supply_avg avg supply_w from=386.72n to=886.72n
 let power_mw = 1000*supply_avg
 echo "power_mw = $&power_mw"
+
+* settled common mode at the end of the last amplify phase
+let out_cm = (v(outp) + v(outn))/2
+meas tran out_cm_v find out_cm at=944.5n
+echo "out_cm_v = $&out_cm_v"
 .endc
 .end

@@ -1,11 +1,6 @@
 * switch: on-resistance and device voltages of gs_bootstrap_switch over the passed level
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vddd=1.2
 .param level=0.6
-.include ../ip/gs_bootstrap_switch.sp
 
 * supplies and phases
 vddd vddd 0 {vddd}
@@ -21,7 +16,6 @@ xswitch vddd 0 a b on on_n gs_bootstrap_switch
 .options method=gear reltol=1e-4
 
 .control
-set num_threads=1
 let ron_max = 0
 let vgs_min = 10
 let vgs_max = 0

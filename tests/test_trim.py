@@ -189,8 +189,11 @@ def test_hold_mode_trims_at_27_c(bench):
     assert figures["trimmed_mv"] == pytest.approx(0.15, abs=1e-9)
     assert figures["offset_mv"] == pytest.approx(0.93, abs=1e-9)
     assert figures["step_mv"] == pytest.approx(-0.38, abs=1e-9)
+    assert figures["span_low_mv"] == pytest.approx(11.97, abs=1e-9)
+    assert figures["span_high_mv"] == pytest.approx(-11.97, abs=1e-9)
     calls = Path(bench.env["FAKE_LOG"]).read_text().split()
     assert "39@27" in calls and "39@105" in calls and "40@105" in calls
+    assert "0@27" in calls and "63@27" in calls and "0@105" not in calls
 
 
 @pytest.mark.parametrize("fake_mode, message", [("silent", "0 offset_mv"), ("twice", "2 offset_mv"),

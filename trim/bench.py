@@ -160,13 +160,16 @@ def run_trim(bench, step_mv):
 def run_hold(bench, step_mv):
     header = bench.directory / "trim_header.sp"
     header.write_text(trim_condition(bench.header.read_text()))
-    result = trim(bench.meter("trim", header), step_mv)
+    at_trim = bench.meter("trim", header)
+    result = trim(at_trim, step_mv)
+    low, high = span(at_trim, result.raw_mv)
 
     held = bench.meter("hold", bench.header)
     lower = min(result.code, CODE_MAX - 1)
     offset = check_reading(result.code, held(result.code))
     step = check_reading(lower + 1, held(lower + 1)) - check_reading(lower, held(lower))
-    return {"offset_mv": offset, "code": result.code, "trimmed_mv": result.offset_mv, "step_mv": step}
+    return {"offset_mv": offset, "code": result.code, "trimmed_mv": result.offset_mv, "step_mv": step,
+            "span_low_mv": low, "span_high_mv": high}
 
 
 def main(argv=None):

@@ -1,0 +1,229 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.startup import samples, startup
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+US = 1e-6
+PERIOD = 62.5 * NS
+PH2_RISE = 31 * NS
+PH2_FALL = 59.5 * NS
+EDGE = 0.2 * NS
+DT = 0.1 * NS
+RAMP = 1 * US
+VDDD = 1.2
+TAIL = 40e-6
+
+
+def timeline(duration=2.5 * US):
+    return np.arange(0, duration + DT / 2, DT)
+
+
+def ph2_wave(time, ramp=RAMP):
+    """Clock whose high level ramps from 0 to VDDD with the supply."""
+    points = [(-1.0, 0.0)]
+    for start in np.arange(0, time[-1], PERIOD):
+        rise, fall = start + PH2_RISE, start + PH2_FALL
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, 1.0), (fall - EDGE / 2, 1.0), (fall + EDGE / 2, 0.0)]
+    points.append((1.0, 0.0))
+    x, y = zip(*points)
+    return VDDD * np.clip(time / ramp, 0, 1) * np.interp(time, x, y)
+
+
+def probes(duration=2.5 * US, ramp=RAMP):
+    """Sample instants: the falls that reach half of VDDD, less 0.2 ns."""
+    falls = np.arange(0, duration, PERIOD) + PH2_FALL
+    falls = falls[(falls + EDGE / 2 < duration) & (VDDD * np.clip(falls / ramp, 0, 1) > VDDD / 2)]
+    return falls - 0.2 * NS
+
+
+def approach(time, final, tau):
+    return final * (1 - np.exp(-time / tau))
+
+
+def write(path, time, *vectors, single_scale=True):
+    with open(path, "w") as stream:
+        for index, t in enumerate(time):
+            if single_scale:
+                fields = [t] + [vector[index] for vector in vectors]
+            else:
+                fields = [value for vector in vectors for value in (t, vector[index])]
+            stream.write(" " + "  ".join(f"{value:.10e}" for value in fields) + "\n")
+    return path
+
+
+def exponential_file(path, cm_tau, tail_tau, cm_final=0.6, tail_final=TAIL, single_scale=True):
+    time = timeline()
+    return write(path, time, approach(time, cm_final, cm_tau), approach(time, tail_final, tail_tau),
+                 ph2_wave(time), single_scale=single_scale)
+
+
+def run_cli(*args, env=None):
+    done = subprocess.run([sys.executable, "-m", "measure.startup", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done, figures
+
+
+def first_probe_after(instant):
+    later = probes()[probes() >= instant]
+    return later[0]
+
+
+def measure(time, cm, tail, ramp=RAMP, **options):
+    return startup(*samples(time, cm, tail, ph2_wave(time, ramp)), **options)
+
+
+# known answers
+
+@pytest.mark.parametrize("cm_tau, tail_tau", [(0.3 * US, 0.15 * US), (0.15 * US, 0.3 * US)])
+def test_later_of_the_two_settle_instants(tmp_path, cm_tau, tail_tau):
+    # 10 mV of 0.6 V after ln(60) time constants, 5 % after ln(20)
+    settled = max(cm_tau * math.log(60), tail_tau * math.log(20))
+    done, figures = run_cli(exponential_file(tmp_path / "startup.txt", cm_tau, tail_tau))
+    assert done.returncode == 0, done.stderr
+    assert figures["startup_us"] == pytest.approx(first_probe_after(settled) / US, abs=PERIOD / US)
+    last = probes()[-1]
+    assert figures["final_cm_v"] == pytest.approx(approach(last, 0.6, cm_tau), abs=2e-6)
+    assert figures["final_tail_ua"] == pytest.approx(approach(last, TAIL, tail_tau) * 1e6, rel=1e-5)
+    assert figures["samples"] == len(probes())
+
+
+def test_tail_overshoot_counts_after_its_last_violation():
+    time = timeline()
+    # bump of 15 % at 1.5 us, back under 5 % at 1.5 us + 0.1 us * sqrt(2 ln 3)
+    bump = 0.15 * TAIL * np.exp(-0.5 * ((time - 1.5 * US) / (0.1 * US)) ** 2)
+    start, _, _ = measure(time, approach(time, 0.6, 0.15 * US), approach(time, TAIL, 0.15 * US) + bump)
+    back = 1.5 * US + 0.1 * US * math.sqrt(2 * math.log(3))
+    assert start > 1.5 * US
+    assert start == pytest.approx(first_probe_after(back), abs=PERIOD)
+
+
+def test_ramping_clock_gives_only_the_edges_above_half_its_maximum():
+    time = timeline()
+    instants, _, _ = samples(time, np.full_like(time, 0.6), np.full_like(time, TAIL), ph2_wave(time))
+    expected = probes()
+    # 497 ns fall peaks at 0.596 V
+    assert expected[0] == pytest.approx(559.3 * NS, abs=1e-15)
+    assert len(instants) == len(expected)
+    # a fall while the level ramps crosses up to half an edge early
+    assert np.all(np.abs(instants - expected) <= EDGE / 2)
+    after = expected > RAMP
+    assert np.all(np.abs(instants[after] - expected[after]) < 1e-15)
+
+
+def test_hold_counts_the_final_samples():
+    time = timeline()
+    # last three samples good
+    step = 0.5 * (probes()[-4] + probes()[-3])
+    cm = np.where(time < step, 0.63, 0.6)
+    tail = np.full_like(time, TAIL)
+    assert measure(time, cm, tail, hold=3)[0] == pytest.approx(probes()[-3], abs=1e-15)
+    with pytest.raises(MeasureError, match="undecided"):
+        measure(time, cm, tail, hold=4)
+
+
+@pytest.mark.parametrize("option, value", [("--cm-window-mv", "20"), ("--target-cm", "0.615")])
+def test_options_move_the_window(tmp_path, option, value):
+    path = exponential_file(tmp_path / "high.txt", 0.15 * US, 0.15 * US, cm_final=0.615)
+    done, figures = run_cli(path, option, value)
+    assert done.returncode == 0, done.stderr
+    assert figures["final_cm_v"] == pytest.approx(0.615, abs=1e-4)
+
+
+def test_six_samples_are_enough():
+    # full clock level from 1 ns
+    time = timeline(0.4 * US)
+    start, _, _ = measure(time, np.full_like(time, 0.6), np.full_like(time, TAIL), ramp=1 * NS)
+    assert len(probes(0.4 * US, ramp=1 * NS)) == 6
+    assert start == pytest.approx(59.3 * NS, abs=1e-15)
+
+
+# the command line
+
+def test_cli_reads_relative_to_signoff_dir(tmp_path):
+    exponential_file(tmp_path / "startup.txt", 0.3 * US, 0.15 * US)
+    done, figures = run_cli("startup.txt", env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert list(figures) == ["startup_us", "final_cm_v", "final_tail_ua", "samples"]
+
+
+def test_both_layouts_give_the_same_answer(tmp_path):
+    _, single = run_cli(exponential_file(tmp_path / "single.txt", 0.3 * US, 0.15 * US))
+    _, each = run_cli(exponential_file(tmp_path / "each.txt", 0.3 * US, 0.15 * US, single_scale=False))
+    assert single and single == each
+
+
+@pytest.mark.parametrize("option, value", [("--hold", "0"), ("--cm-window-mv", "0"), ("--tail-window-pct", "-5"),
+                                           ("--target-cm", "nan")])
+def test_bad_option_is_refused(tmp_path, option, value):
+    done, figures = run_cli(tmp_path / "unused.txt", option, value)
+    assert done.returncode != 0
+    assert option in done.stderr
+    assert figures == {}
+
+
+# failures
+
+def test_common_mode_off_target_is_undecided(tmp_path):
+    done, figures = run_cli(exponential_file(tmp_path / "high.txt", 0.15 * US, 0.15 * US, cm_final=0.615))
+    assert done.returncode != 0
+    assert "undecided" in done.stderr
+    assert figures == {}
+
+
+def test_five_samples_fail():
+    time = timeline(0.35 * US)
+    assert len(probes(0.35 * US, ramp=1 * NS)) == 5
+    with pytest.raises(MeasureError, match="5 ph2 falls"):
+        measure(time, np.full_like(time, 0.6), np.full_like(time, TAIL), ramp=1 * NS)
+
+
+def test_negative_tail_fails(tmp_path):
+    done, figures = run_cli(exponential_file(tmp_path / "negative.txt", 0.3 * US, 0.15 * US, tail_final=-TAIL))
+    assert done.returncode != 0
+    assert "not positive" in done.stderr
+    assert figures == {}
+
+
+def test_flat_clock_fails():
+    time = timeline()
+    with pytest.raises(MeasureError, match="not a clock"):
+        samples(time, np.full_like(time, 0.6), np.full_like(time, TAIL), np.full_like(time, 0.1))
+
+
+def test_missing_file_fails(tmp_path):
+    done, figures = run_cli(tmp_path / "absent.txt")
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
+    assert figures == {}
+
+
+def test_garbled_line_fails(tmp_path):
+    path = exponential_file(tmp_path / "garbled.txt", 0.3 * US, 0.15 * US)
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e-", "q-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    done, figures = run_cli(path)
+    assert done.returncode != 0
+    assert ":5001:" in done.stderr
+    assert figures == {}
+
+
+def test_two_vectors_fail(tmp_path):
+    time = timeline()
+    path = write(tmp_path / "two.txt", time, np.full_like(time, 0.6), ph2_wave(time))
+    done, figures = run_cli(path)
+    assert done.returncode != 0
+    assert "columns" in done.stderr
+    assert figures == {}
