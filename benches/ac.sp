@@ -17,14 +17,17 @@ echo "out_cm_v = $&out_cm"
 echo "out_diff_mv = $&out_diff"
 
 * headroom of the core
-let m1_margin = 1000*(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
-let m3_margin = 1000*(@n.xdut.xcore.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss])
-let m5_margin = 1000*(abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xm5.nsg13_lv_pmos[vdss]))
+* V_DS - V_DSsat of M1 to M6, both halves
+foreach dev xm1 xm2 xm3 xm4
+  let m = 1000*(@n.xdut.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss])
+  echo "{$dev}_margin_mv = $&m"
+end
+foreach dev xm5 xm6
+  let m = 1000*(abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[vdss]))
+  echo "{$dev}_margin_mv = $&m"
+end
 let m7_vsd = 1000*(v(vdda) - v(xdut.pcs_p))
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-echo "m1_margin_mv = $&m1_margin"
-echo "m3_margin_mv = $&m3_margin"
-echo "m5_margin_mv = $&m5_margin"
 echo "m7_vsd_mv = $&m7_vsd"
 echo "tail_ua = $&tail_ua"
 let supply_ua = -1e6*i(vdda)

@@ -12,9 +12,30 @@ if gates_ok eq 0
   quit 1
 end
 
+* headroom of gs_boost_p, whose outputs (ncg) sit highest at the slow cold corner
+* V_DS - V_DSsat of every device of the amplifier, and the smallest of them
+let boost_p_margin = 1e9
+foreach dev xmn_bn xmn_bc xmn_bl xmn_fp xmn_fn xmn_cp xmn_cn
+  let m = 1000*(@n.xdut.xboostp.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xboostp.{$dev}.nsg13_lv_nmos[vdss])
+  echo "boost_p_{$dev}_margin_mv = $&m"
+  if m lt boost_p_margin
+    let boost_p_margin = m
+  end
+end
+foreach dev xmp_ib xmp_bn xmp_bc xmp_bl xmp_ip xmp_in xmp_ref xmp_tail xmp_lp xmp_ln
+  let m = 1000*(abs(@n.xdut.xboostp.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xboostp.{$dev}.nsg13_lv_pmos[vdss]))
+  echo "boost_p_{$dev}_margin_mv = $&m"
+  if m lt boost_p_margin
+    let boost_p_margin = m
+  end
+end
+echo "boost_p_margin_mv = $&boost_p_margin"
+let ncg_v = (v(xdut.ncg_p) + v(xdut.ncg_n))/2
+echo "ncg_v = $&ncg_v"
+
 * level sweeps, outward from zero
-* The input error is tens of microvolts, so the tolerances are tightened far below the defaults.
-option reltol=1e-5 vntol=1e-9 abstol=1e-13
+* Default tolerances: tightened ones (reltol 1e-5, vntol 1e-9) made the sweep's first point fail to
+* converge at ss_cold, and at tt they give the same swing to five digits.
 set wr_singlescale
 dc vlevel 0 1.1 0.01
 let vod = v(outp) - v(outn)

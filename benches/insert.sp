@@ -1,0 +1,35 @@
+* insert: the offset reading of the trim benches returns an offset inserted in the loop
+* The deck of the trim benches (trim_op) reads the input offset as the differential output of the
+* static fixture. Here a known offset is inserted in series with the p-side feedback path, and the
+* reading must move by that offset, in both directions. A fixture that pinned the outputs together
+* would read no change.
+.include ../ip/gs_analog.sp
+.include fixtures/stage.sp
+.param trim_code=32 level=0 insert=0
+.include fixtures/static.sp
+
+.control
+op
+let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
+if gates_ok eq 0
+  echo "error: switch gates are not at their amplify-phase levels"
+  quit 1
+end
+let offset_zero = 1000*(v(outp) - v(outn))
+echo "offset_zero_mv = $&offset_zero"
+set zero_plot = $curplot
+
+* The inserted source lowers inp by insert, so the loop drives outp - outn by -insert.
+alterparam insert=5m
+reset
+op
+let readback_pos = -(1000*(v(outp) - v(outn)) - {$zero_plot}.offset_zero)
+echo "insert_pos_readback_mv = $&readback_pos"
+
+alterparam insert=-5m
+reset
+op
+let readback_neg = -(1000*(v(outp) - v(outn)) - {$zero_plot}.offset_zero)
+echo "insert_neg_readback_mv = $&readback_neg"
+.endc
+.end
