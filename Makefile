@@ -1,15 +1,36 @@
 IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl clean
+.PHONY: all rtl stage test switch clean
 
 all: rtl
 
+# phase generator, compiled for d_cosim
 rtl: $(BUILD)/rtl/gs_phases.vvp
 
 $(BUILD)/rtl/gs_phases.vvp: rtl/gs_phases.sv
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -s gs_phases_cosim -o $@ $<
 
+# the main job: the gain-of-2 stage, clocked by gs_phases, at the typical corner
+stage: rtl
+	$(SIGNOFF) sim $(CONFIG) stage --corner tt --out $(BUILD)/stage
+
+# the test command: product code tests, then the sign-off of every configuration
+test: rtl
+	python3 -m pytest -q tests
+	for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run "$$config" || exit 1; \
+	done
+
+# on-resistance of the bootstrapped switch at tt and at the two extremes (longer than CI runs)
+switch:
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out $(BUILD)/switch_$$corner || exit 1; \
+	done
+
 clean:
-	rm -rf $(BUILD)/rtl
+	rm -rf $(BUILD)/rtl $(BUILD)/stage $(BUILD)/switch_*

@@ -1,6 +1,10 @@
 * loops: phase margins of the CMFB, gain-boost and replica loops by Middlebrook injection
 .include fixtures/stage.sp
 
+* A 10 GOhm shunt on every node lets the operating point converge at ss_cold. It draws under
+* 0.15 nA at any node, far below every bias current.
+.option rshunt=1e10
+
 * supplies and references
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}

@@ -16,7 +16,7 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - Charge-defined nodes (vlg, the summing nodes) held through 1 TOhm drift by about 1 V under gate leakage in an operating point, so every static figure is read at a wrong bias point with the amplifier open at DC.
      - high
      - Static benches close the loops at DC through 1 GH inductors. The outputs feed the opposite inputs with a shift to vcmi, and vlg is held from a source equal to the output common mode minus (vcm - vbl), which closes the common mode only.
-     - benches/fixtures/static.sp, used by ac, swing, cmrr and trim_op. Every static deck checks the switch gates in its operating point. The comparison of the static output common mode and differential output with the settled clocked stage is not automated yet.
+     - benches/fixtures/static.sp, used by ac, swing, cmrr, insert and trim_op. Every static deck checks the switch gates in its operating point. The goals static_cm_error (5 mV) and static_diff_error (1 mV) compare the static output common mode and differential output with the settled clocked stage, at tt and at ff_hot, where leakage is largest.
    * - R2
      - At 1.08 V and -20 C a transmission gate passing 0.45 to 0.65 V has 20 to 70 kOhm, far too slow for Cs in a 27 ns phase.
      - high
@@ -31,7 +31,7 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - With vpc at 0.20 V and a 40 to 60 mV tail, M1 leaves saturation at 105 C, and a vcmi generator driven from vtg would take the replica loop's DC gain away.
      - high
      - vcmi comes from a replica of M1 on its own linear tail in gs_bias, with its gate at vdda and never at vtg. vpc is raised to 0.22 V and the tail runs near 35 mV.
-     - The ac bench prints V_DS - V_DSsat of M1, M3 and M5 at every corner.
+     - The ac bench prints V_DS - V_DSsat of M1 to M6 at every corner.
    * - R5
      - Clocked warm-up before every static figure put CI at 70 to 150 minutes.
      - high
@@ -41,7 +41,7 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - ncg sits near 0.8 to 0.85 V at ss_cold, above the range of a cascoded PMOS-input folded cascode.
      - medium
      - gs_boost_p has a single long PMOS above each output.
-     - benches/boost.sp prints every margin of gs_boost_p. The swing bench does not print them yet.
+     - The swing bench prints V_DS - V_DSsat of every device of gs_boost_p in the whole amplifier, their smallest, and the level of ncg, at every corner; benches/boost.sp prints them for the block alone.
    * - R7
      - The trim in millivolts follows I_D/g_m, which rises by 26 % or more to 105 C, so a large trim held over temperature leaves about 2 mV.
      - medium
@@ -62,3 +62,13 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - medium
      - The settle bench stops the clock in ph2 through the hold input and takes the final value after 200 ns.
      - tests/test_settle.py: a single pole of 3.5 ns from -0.25 to +0.25 V gives 26.6 ns, in both directions, and truncated or missing files fail.
+   * - R11
+     - A sense capacitor closed at DC by its own inductor forces outp = outn in the operating point, so an input offset flows as current through the inductors and every offset reading is zero, whatever the mismatch or the trim code.
+     - high
+     - One inductor on vlg, from a source equal to the output common mode minus (vcm - vbl), closes the common mode only; the differential output is free to show the offset.
+     - The insert bench: an offset of +5 mV and then -5 mV inserted in the fixture's feedback path must be read back within 0.1 mV (rows offset_reading_pos and offset_reading_neg, every corner). At tt it reads 4.9998 and -4.9997 mV (signoff sim, insert bench, schematic).
+   * - R12
+     - The trim range in millivolts follows I_D/g_m, so a full scale of 12 mV set at typical g_m covers only 11.4 mV in a process with 5 % more g_m/I_D, and no row measured the range: the mismatch seeds only use codes near the centre.
+     - medium
+     - The trim DAC's reference diode is 12 units, so that the full scale is about 14 mV at the trim condition (1.2 V, 27 C) in the fast process.
+     - trim_hold prints the offset added by codes 0 and 63 at the trim condition in each corner's process, and the rows trim_range_low and trim_range_high ask for 12 mV each way in every sample at every corner. The nominal ff sample gives +14.35 and -14.35 mV (signoff sim, trim_hold, ff_hot, schematic).

@@ -11,7 +11,9 @@ plates between off switches) are nearly floating at -20 C, where the leakage is 
 high-gain loops closed through the 1 GH inductors make the Jacobian ill-conditioned from a cold
 start. Tight tolerances leave Newton no slack on those nodes.
 
-**Fix.** The static fixture sets `.option rshunt=1e12`: 1 TOhm from every node to ground, under
-1 pA at any node, far below every bias current. The swing sweep runs at default tolerances; at tt
-its swing is 1.42337 Vpp against 1.4233 Vpp with the tight ones (signoff sim, swing bench, tt,
-schematic), and at ss_cold it now gives 1.1936 Vpp.
+**Fix.** The static and clocked fixtures and the loops bench set `.option rshunt=1e10`: 10 GOhm
+from every node to ground, under 0.15 nA at any node, far below every bias current. 1 TOhm was
+tried first and was not enough for one mismatch sample of trim_hold at ss_cold (code 38), which
+converges with 100 GOhm and with 10 GOhm, to offsets that agree within 0.5 uV. The swing sweep
+runs at default tolerances; at tt its swing is 1.42337 Vpp against 1.4233 Vpp with the tight ones
+(signoff sim, swing bench, tt, schematic), and at ss_cold it gives 1.1936 Vpp.
