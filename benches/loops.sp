@@ -1,9 +1,9 @@
 * loops: phase margins of the CMFB, gain-boost and replica loops by Middlebrook injection
 .include fixtures/stage.sp
 
-* A 10 GOhm shunt on every node lets the operating point converge at ss_cold. It draws under
-* 0.15 nA at any node, far below every bias current.
-.option rshunt=1e10
+* A 1 TOhm shunt on every node and a looser pivot threshold let the operating point converge at
+* the corners, where gmin and source stepping fail without them. The shunt draws under 2 pA.
+.option rshunt=1e12 pivrel=1e-2
 
 * supplies and references
 Vdda vdda 0 {vdd}
@@ -69,6 +69,12 @@ Iinject_vtg 0 vtg_core dc 0 ac 0
 xstage vddd 0 vcm vcm dummy_p dummy_n outp outn vcm vcmi ph1 ph1_n ph1e ph1e_n ph2 ph2_n stage
 Ldummy_p dummy_p vcmi 1T
 Ldummy_n dummy_n vcmi 1T
+
+* held charge of the switches that are on in ph2, as in the static fixture
+Eboost_return_p boost_return_p xstage.xreturn_p.boost_bottom vddd 0 1
+Lboost_return_p boost_return_p xstage.xreturn_p.boost_top 1T
+Eboost_return_n boost_return_n xstage.xreturn_n.boost_bottom vddd 0 1
+Lboost_return_n boost_return_n xstage.xreturn_n.boost_top 1T
 
 * DC loop closures
 * As in the static fixture, each output feeds the opposite input with the inputs at vcmi, and the
