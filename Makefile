@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl stage test switch clean
+.PHONY: all rtl stage test switch nodeset clean
 
 all: rtl
 
@@ -31,6 +31,13 @@ switch:
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out $(BUILD)/switch_$$corner || exit 1; \
 	done
+
+# initial guess of the static benches, from the operating point at tt
+nodeset:
+	$(SIGNOFF) sim $(CONFIG) oplist --corner tt --out $(BUILD)/oplist
+	python3 benches/fixtures/nodeset.py $(BUILD)/oplist/spec/oplist/tt/oplist.txt benches/fixtures/static_nodeset.sp
+	$(SIGNOFF) sim $(CONFIG) loops_oplist --corner tt --out $(BUILD)/oplist
+	python3 benches/fixtures/nodeset.py $(BUILD)/oplist/spec/loops_oplist/tt/oplist.txt benches/fixtures/loops_nodeset.sp
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/stage $(BUILD)/switch_*

@@ -3,9 +3,18 @@
 .include fixtures/stage.sp
 .param trim_code=32 level=0 insert=0
 .include fixtures/static.sp
+.include fixtures/static_nodeset.sp
 
 .control
+* A failed operating point must stop the run. The transient fallback would otherwise return the
+* state after a short transient, with the inductive closures still open, as if it were a DC solution.
+optran 1 1 1 1n 2n 0
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
 if gates_ok eq 0
   echo "error: switch gates are not at their amplify-phase levels"
@@ -53,6 +62,11 @@ echo "pm_deg = $&pm_deg"
 alter vcm_shift_p = -0.05
 alter vcm_shift_n = -0.05
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
 echo "tail_m50_ua = $&tail_ua"
 echo "vtg_m50_v = $&v(xdut.vtg)"
@@ -60,6 +74,11 @@ echo "vtg_m50_v = $&v(xdut.vtg)"
 alter vcm_shift_p = -0.025
 alter vcm_shift_n = -0.025
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
 echo "tail_m25_ua = $&tail_ua"
 echo "vtg_m25_v = $&v(xdut.vtg)"
@@ -67,6 +86,11 @@ echo "vtg_m25_v = $&v(xdut.vtg)"
 alter vcm_shift_p = 0
 alter vcm_shift_n = 0
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
 echo "tail_0_ua = $&tail_ua"
 echo "vtg_0_v = $&v(xdut.vtg)"
@@ -74,6 +98,11 @@ echo "vtg_0_v = $&v(xdut.vtg)"
 alter vcm_shift_p = 0.025
 alter vcm_shift_n = 0.025
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
 echo "tail_p25_ua = $&tail_ua"
 echo "vtg_p25_v = $&v(xdut.vtg)"
@@ -81,6 +110,11 @@ echo "vtg_p25_v = $&v(xdut.vtg)"
 alter vcm_shift_p = 0.05
 alter vcm_shift_n = 0.05
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
 echo "tail_p50_ua = $&tail_ua"
 echo "vtg_p50_v = $&v(xdut.vtg)"

@@ -1,104 +1,24 @@
 * loops: phase margins of the CMFB, gain-boost and replica loops by Middlebrook injection
 .include fixtures/stage.sp
-
-* A 1 TOhm shunt on every node and a looser pivot threshold let the operating point converge at
-* the corners, where gmin and source stepping fail without them. The shunt draws under 2 pA.
-.option rshunt=1e12 pivrel=1e-2
-
-* supplies and references
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Ibias vdda ibias 10u
-Vvcm vcm_source 0 0.6
-Rvcm vcm_source vcm 50
-
-* amplify phase held
-Vph1 ph1_in 0 0
-Vph1e ph1e_in 0 0
-Vph2 ph2_in 0 {vddd}
-
-* trim code 32
-Vt5 trim5_source 0 {vddd}
-Vt4 trim4_source 0 0
-Vt3 trim3_source 0 0
-Vt2 trim2_source 0 0
-Vt1 trim1_source 0 0
-Vt0 trim0_source 0 0
-Rt5 trim5_source trim5 1k
-Rt4 trim4_source trim4 1k
-Rt3 trim3_source trim3 1k
-Rt2 trim2_source trim2 1k
-Rt1 trim1_source trim1 1k
-Rt0 trim0_source trim0 1k
-
-* gs_analog with its loops broken
-* This mirrors the blocks and nets of gs_analog, because the injection sources must sit in nets
-* between blocks and an IP block may hold no ideal element. Each broken net keeps its name on the
-* driving block's side and gets _core on the side of the gs_core gates that read it.
-xbias vdda 0 ibias vpc vpl vbl vcmi ib_bn ib_bp ib_ra ib_rc gs_bias
-xcore vdda 0 inp inn outp outn ncs_p ncs_n ncg_p_core ncg_n_core pcs_p pcs_n pcg_p_core pcg_n_core
-+ vlg_core vtg_core rep gs_core
-xboostn vdda 0 pcs_p pcs_n vpl pcg_p pcg_n ib_bn gs_boost_n
-xboostp vdda 0 ncs_p ncs_n vpc ncg_p ncg_n ib_bp gs_boost_p
-xreplica vdda 0 rep vpc vtg ib_ra ib_rc itrim gs_replica_amp
-xtrim vddd 0 ncs_p ncs_n itrim trim0 trim1 trim2 trim3 trim4 trim5 gs_trim_dac
-xcmfb vddd 0 outp outn vlg vcm vbl ph1 ph1_n ph2 ph2_n gs_cmfb
-xclocks vddd 0 ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n gs_clock_drivers
-Cw_inp inp 0 10f
-Cw_inn inn 0 10f
-Cw_vlg vlg 0 10f
-Cw_vtg vtg 0 10f
-
-* injection points
-* Each voltage source is 0 V and each current source 0 A at DC, so the loops stay closed in the
-* operating point. The current sources inject on the gs_core side.
-Vinject_vlg vlg_core vlg dc 0 ac 0
-Iinject_vlg 0 vlg_core dc 0 ac 0
-Vinject_pcg_p pcg_p_core pcg_p dc 0 ac 0
-Iinject_pcg_p 0 pcg_p_core dc 0 ac 0
-Vinject_pcg_n pcg_n_core pcg_n dc 0 ac 0
-Iinject_pcg_n 0 pcg_n_core dc 0 ac 0
-Vinject_ncg_p ncg_p_core ncg_p dc 0 ac 0
-Iinject_ncg_p 0 ncg_p_core dc 0 ac 0
-Vinject_ncg_n ncg_n_core ncg_n dc 0 ac 0
-Iinject_ncg_n 0 ncg_n_core dc 0 ac 0
-Vinject_vtg vtg_core vtg dc 0 ac 0
-Iinject_vtg 0 vtg_core dc 0 ac 0
-
-* stage load, its summing nodes on dummies held at vcmi
-xstage vddd 0 vcm vcm dummy_p dummy_n outp outn vcm vcmi ph1 ph1_n ph1e ph1e_n ph2 ph2_n stage
-Ldummy_p dummy_p vcmi 1T
-Ldummy_n dummy_n vcmi 1T
-
-* held charge of the switches that are on in ph2, as in the static fixture
-Eboost_return_p boost_return_p xstage.xreturn_p.boost_bottom vddd 0 1
-Lboost_return_p boost_return_p xstage.xreturn_p.boost_top 1T
-Eboost_return_n boost_return_n xstage.xreturn_n.boost_bottom vddd 0 1
-Lboost_return_n boost_return_n xstage.xreturn_n.boost_top 1T
-
-* DC loop closures
-* As in the static fixture, each output feeds the opposite input with the inputs at vcmi, and the
-* CMFB sense capacitors hold vcm - vbl through an inductor on vlg, on the gs_cmfb side. The
-* inductors on vlg and on the dummies are 1 TH and not 1 GH, because 1 GH on vlg resonates with
-* the sense and refresh capacitors near 8 Hz and puts a notch in the loop gains there.
-Eshift_p shift_p outn vol='v(vcmi) - (v(outp) + v(outn))/2'
-Lclose_p shift_p inp 1G
-Eshift_n shift_n outp vol='v(vcmi) - (v(outp) + v(outn))/2'
-Lclose_n shift_n inn 1G
-Ecmfb cmfb_hold 0 vol='(v(outp) + v(outn))/2 - (v(vcm) - v(vbl))'
-Lcmfb cmfb_hold vlg 1T
-
-* inputs grounded through 1 F
-Chold_p inp 0 1
-Chold_n inn 0 1
+.include fixtures/loops.sp
+.include fixtures/loops_nodeset.sp
 
 .control
+* A failed operating point must stop the run. The transient fallback would otherwise return the
+* state after a short transient, with the inductive closures still open, as if it were a DC solution.
+optran 1 1 1 1n 2n 0
 save v(ph1) v(ph1_n) v(ph1e) v(ph1e_n) v(ph2) v(ph2_n) v(vddd) v(outp) v(outn)
+save v(cmfb_hold) v(shift_p) v(shift_n) v(inp) v(inn)
 save v(vlg) v(vlg_core) v(pcg_p) v(pcg_p_core) v(pcg_n) v(pcg_n_core)
 save v(ncg_p) v(ncg_p_core) v(ncg_n) v(ncg_n_core) v(vtg) v(vtg_core)
 save i(vinject_vlg) i(vinject_pcg_p) i(vinject_pcg_n) i(vinject_ncg_p) i(vinject_ncg_n) i(vinject_vtg)
 
 op
+let closure_error = abs(v(cmfb_hold) - v(vlg)) + abs(v(shift_p) - v(inp)) + abs(v(shift_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
 if gates_ok eq 0
   echo "error: switch gates are not at their amplify-phase levels"

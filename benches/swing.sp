@@ -3,9 +3,18 @@
 .include fixtures/stage.sp
 .param trim_code=32 level=0 insert=0
 .include fixtures/static.sp
+.include fixtures/static_nodeset.sp
 
 .control
+* A failed operating point must stop the run. The transient fallback would otherwise return the
+* state after a short transient, with the inductive closures still open, as if it were a DC solution.
+optran 1 1 1 1n 2n 0
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
 if gates_ok eq 0
   echo "error: switch gates are not at their amplify-phase levels"
@@ -38,6 +47,11 @@ echo "ncg_v = $&ncg_v"
 * converge at ss_cold, and at tt they give the same swing to five digits.
 set wr_singlescale
 dc vlevel 0 1.1 0.01
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+if sweep_error gt 1e-3
+  echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
+  quit 1
+end
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let cm = (v(outp) + v(outn))/2
@@ -46,6 +60,11 @@ setscale vod
 wrdata swing.txt gain_db cm
 set appendwrite
 dc vlevel -0.01 -1.1 -0.01
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+if sweep_error gt 1e-3
+  echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
+  quit 1
+end
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let cm = (v(outp) + v(outn))/2
