@@ -36,8 +36,6 @@ switch:
 nodeset:
 	$(SIGNOFF) sim $(CONFIG) oplist --corner tt --out $(BUILD)/oplist
 	python3 benches/fixtures/nodeset.py $(BUILD)/oplist/spec/oplist/tt/oplist.txt benches/fixtures/static_nodeset.sp
-	$(SIGNOFF) sim $(CONFIG) loops_oplist --corner tt --out $(BUILD)/oplist
-	python3 benches/fixtures/nodeset.py $(BUILD)/oplist/spec/loops_oplist/tt/oplist.txt benches/fixtures/loops_nodeset.sp
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/stage $(BUILD)/switch_*

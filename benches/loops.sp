@@ -1,7 +1,6 @@
 * loops: phase margins of the CMFB, gain-boost and replica loops by Middlebrook injection
 .include fixtures/stage.sp
 .include fixtures/loops.sp
-.include fixtures/loops_nodeset.sp
 
 .control
 * A failed operating point must stop the run. The transient fallback would otherwise return the

@@ -21,7 +21,7 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - At 1.08 V and -20 C a transmission gate passing 0.45 to 0.65 V has 20 to 70 kOhm, far too slow for Cs in a 27 ns phase.
      - high
      - Mid-rail switches are gate-boosted NMOS switches (gs_bootstrap_switch), sized for at most 200 Ohm at ss_cold.
-     - benches/switch.sp prints R_on over 0.3 to 0.9 V (run by hand: 128 Ohm at tt, 187 Ohm at ss_cold, 115 Ohm at ff_hot). The settle and stage rows at ss_cold.
+     - benches/switch.sp prints R_on over 0.3 to 0.9 V; make switch runs it at tt, ss_cold and ff_hot, outside CI (before the clocked benches were closed: 128 Ohm at tt, 187 Ohm at ss_cold, 115 Ohm at ff_hot). The settle and stage rows at ss_cold.
    * - R3
      - With g_m/I_D falling by 20 to 35 % at 105 C, gain and unity-gain frequency miss at ss_hot if the budget is set at typical.
      - high

@@ -17,16 +17,20 @@ Two nodes per bench were floating at DC. The boost capacitor of each bootstrappe
 in ph2 holds only charge, so its voltage was set by leakage and the shunt, and the switch could
 read as off. The fixtures now hold those capacitors at their precharge, vddd, through 1 GH.
 
-The static benches and the loops bench now start from an initial guess, written by
-benches/fixtures/nodeset.py from the operating point at tt (`make nodeset`), with every node
-above half the supply given relative to vdd. Each deck makes the transient fallback last only
-2 ns and fails unless its closures agree within 1 mV, so a fallback state stops the run in seconds
-instead of passing as a result. The shunt stays at 10 GOhm, under 0.15 nA at any node.
+The static benches now start from an initial guess, written by benches/fixtures/nodeset.py from
+the operating point at tt (`make nodeset`), with every node above half the supply given relative
+to vdd. Each static deck and the loops bench make the transient fallback last only 2 ns and fail
+unless their closures agree within 1 mV, so a fallback state stops the run in seconds instead of
+passing as a result. The shunt stays at 10 GOhm, under 0.15 nA at any node. The loops bench runs
+without a guess: with one written the same way, its operating point failed even at tt, and
+without one it converges at every corner but ff_hot.
 
 With the guess, the runs that had failed converged at once: ac and insert at ff_hot in about a
 second each, trim at tt samples 1 and 2, and cmrr at ss_cold sample 7 and ss_hot sample 3
-(ngspice by hand on the sign-off run's decks). The loops bench at ff_hot still does not converge;
-there M1 sits 7 mV into triode, and that corner is listed as open.
+(ngspice by hand on the sign-off run's decks). Some runs still fail, and they are listed as open:
+the loops bench at ff_hot, where M1 sits 7 mV into triode, and a few single operating points of
+the trim and insert benches, which converge without the guess. The operating point is not
+solved robustly yet.
 
 The swing sweep runs at default tolerances. At tt its swing is 1.42337 Vpp against 1.4233 Vpp with
 the tight ones (signoff sim, swing bench, tt, schematic), and at ss_cold it gives 1.1936 Vpp.
