@@ -34,21 +34,61 @@ mode moves.
 
 ## Results
 
-Every figure below is from transistor-level schematics (no layout yet), in the sign-off run
-`signoff run signoff/gonfalon_swing.toml` of 2026-12-24 on this commit's sources, unless the
-row names another run. A row marked open is listed in signoff/pending with its reason.
+Every figure below comes from the transistor-level schematics (no layout is drawn yet), in the
+sign-off run `signoff run signoff/gonfalon_swing.toml` of 2026-12-24 on the sources of this
+commit. Where a row binds at its worst corner or sample, the table gives that worst figure.
 
-RESULTS_TABLE
+| row of the specification | limit | result | where | state |
+|---|---|---|---|---|
+| DC differential gain | at least 75 dB | 84.0 to 87.7 dB; 67.5 dB at ff_hot | ff_hot | open |
+| unity-gain frequency with the stage load | at least 200 MHz | 277.8 MHz | ss_hot | met |
+| phase margin with the stage load | at least 60 deg | 86.3 deg | ff_cold | met |
+| differential swing, gain at or above 60 dB | at least 1.0 Vpp | 1.194 Vpp | ss_cold | met |
+| 0.1 % settling, -0.125 to +0.125 V step | at most 25 ns | 19.47 ns | ss_hot | met |
+| stage transfer error at tt | at most 0.1 % FS | 0.0060 % FS | tt | met |
+| stage transfer error, every corner | at most 0.2 % FS | 0.72 % FS | ff_hot | open |
+| power | at most 4.5 mW | 1.46 mW | tt | met |
+| CMRR at 1 MHz, 8 mismatch samples a corner | at least 55 dB | 44.3 dB | ff_hot sample 5 | open |
+| offset after trim, 8 samples | within 0.4 mV | -0.31 to +0.30 mV (7 of 8; sample 4 does not converge) | tt | open |
+| offset with the trim held, every corner | within 2.0 mV | -1.87 to +2.12 mV (31 of 40 converge) | ff_hot sample 8 | open |
+| offset before trim, reported | within 12 mV | -5.20 to +3.42 mV (7 of 8) | tt | stretch |
+| trim range at 1.2 V and 27 C, each way | at least 12 mV | 13.7 mV or more (31 of 40) | ss_cold | open |
+| phase margins of the CMFB, boost and replica loops | at least 45 deg | 59.9 deg (boost_p, differential) | ff_cold | open at ff_hot |
+| start-up | at most 5 us | 1.48 us at tt | tt | open at the other corners |
+| reading of a +5 mV and a -5 mV inserted offset | within 0.1 mV | +4.998 to +5.006, -4.940 to -4.999 mV | tt | open at ss_cold |
+
+The sign-off run ends with the rows above that are marked open, and the model, logic and flow rows,
+on the pending list (signoff/pending), each with its figure or its reason. The stage bench at tt
+settles to an output common mode of 0.595 V, against 0.597 V in the static operating point.
 
 The replica loop holds the tail against the input common mode. The ac bench moves both inputs
 from their operating level and prints the tail current:
 
-TAIL_TABLE
+| input common mode | -50 mV | -25 mV | 0 | +25 mV | +50 mV |
+|---|---|---|---|---|---|
+| tail current at tt | 437 uA | 563 uA | 592 uA | 594 uA | 595 uA |
+
+Above the operating level the tail moves by 0.6 % over 50 mV. Below it the tail runs out of
+V_DS, and vtg rises to 1.12 V at -50 mV, close to the rail, so the held range is about -25 to +50 mV. The
+same figures at the other corners are in the ac bench's log.
 
 CPU time of each bench in that run, one ngspice thread per run, read from the run folders' file
 times (8 runs at a time on 8 cores):
 
-CPU_TABLE
+| bench | runs | seconds in all | longest run |
+|---|---|---|---|
+| ac | 5 | 33 | 28 |
+| swing | 1 | 12 | 12 |
+| cmrr | 40 | 177 | 27 |
+| insert | 5 | 82 | 75 |
+| trim | 8 | 223 | 54 |
+| trim_hold | 40 | 1380 | 85 |
+| loops | 5 | 786 | 625 (ff_hot, not converging) |
+| settle | 5 | 1175 | 259 |
+| stage | 5 | 1565 | 329 |
+| startup | 5 | 2433 | 508 |
+
+The whole run took 19 min 51 s on 8 cores (130 CPU minutes).
 
 ## Setting up
 
