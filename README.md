@@ -72,23 +72,24 @@ Above the operating level the tail moves by 0.6 % over 50 mV. Below it the tail 
 V_DS, and vtg rises to 1.12 V at -50 mV, close to the rail, so the held range is about -25 to +50 mV. The
 same figures at the other corners are in the ac bench's log.
 
-CPU time of each bench in that run, one ngspice thread per run, read from the run folders' file
-times (8 runs at a time on 8 cores):
+CPU time of each bench in the CI run (`bash .ci/run` in a fresh clone with an empty HOME, on the
+same sources and with the same figures), one ngspice thread per run, read from the run folders'
+file times with 8 runs at a time on 8 cores:
 
 | bench | runs | seconds in all | longest run |
 |---|---|---|---|
-| ac | 5 | 33 | 28 |
-| swing | 1 | 12 | 12 |
-| cmrr | 40 | 177 | 27 |
-| insert | 5 | 82 | 75 |
-| trim | 8 | 223 | 54 |
-| trim_hold | 40 | 1380 | 85 |
-| loops | 5 | 786 | 625 (ff_hot, not converging) |
-| settle | 5 | 1175 | 259 |
-| stage | 5 | 1565 | 329 |
-| startup | 5 | 2433 | 508 |
+| ac | 5 | 29 | 24 |
+| swing | 1 | 11 | 11 |
+| cmrr | 40 | 173 | 23 |
+| insert | 5 | 67 | 58 |
+| trim | 8 | 226 | 62 |
+| trim_hold | 40 | 1375 | 86 |
+| loops | 5 | 797 | 632 (ff_hot, not converging) |
+| settle | 5 | 1284 | 284 |
+| stage | 5 | 1593 | 344 |
+| startup | 5 | 2419 | 522 |
 
-The whole run took 19 min 51 s on 8 cores (130 CPU minutes).
+The whole CI run took 20 min 42 s (133 CPU minutes) and ended SIGNOFF OPEN.
 
 ## Setting up
 
