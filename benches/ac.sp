@@ -59,64 +59,21 @@ echo "pm_deg = $&pm_deg"
 
 * tail current against the input common mode
 * The inputs are moved from vcmi in 25 mV steps, and the replica loop should hold the tail.
-alter vcm_shift_p = -0.05
-alter vcm_shift_n = -0.05
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
+set shift = -0.05
+foreach tag m50 m25 0 p25 p50
+  alter vcm_shift_p = $shift
+  alter vcm_shift_n = $shift
+  op
+  let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+  if closure_error gt 1e-3
+    echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+    quit 1
+  end
+  let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+  echo "tail_{$tag}_ua = $&tail_ua"
+  echo "vtg_{$tag}_v = $&v(xdut.vtg)"
+  let next_shift = $shift + 0.025
+  set shift = "$&next_shift"
 end
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-echo "tail_m50_ua = $&tail_ua"
-echo "vtg_m50_v = $&v(xdut.vtg)"
-
-alter vcm_shift_p = -0.025
-alter vcm_shift_n = -0.025
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-echo "tail_m25_ua = $&tail_ua"
-echo "vtg_m25_v = $&v(xdut.vtg)"
-
-alter vcm_shift_p = 0
-alter vcm_shift_n = 0
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-echo "tail_0_ua = $&tail_ua"
-echo "vtg_0_v = $&v(xdut.vtg)"
-
-alter vcm_shift_p = 0.025
-alter vcm_shift_n = 0.025
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-echo "tail_p25_ua = $&tail_ua"
-echo "vtg_p25_v = $&v(xdut.vtg)"
-
-alter vcm_shift_p = 0.05
-alter vcm_shift_n = 0.05
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-echo "tail_p50_ua = $&tail_ua"
-echo "vtg_p50_v = $&v(xdut.vtg)"
 .endc
 .end
