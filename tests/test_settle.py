@@ -1,15 +1,12 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import MeasureError, read_wrdata
 from measure.settle import settle_time
+from tests.helpers import ROOT, run_measure, write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
 STEP_AT = 156 * NS
 DT = 0.01 * NS
@@ -43,14 +40,7 @@ def single_pole(time, start, final, tau, at=STEP_AT):
 
 
 def write(path, time, *vectors, single_scale=False):
-    with open(path, "w") as stream:
-        for index, t in enumerate(time):
-            if single_scale:
-                fields = [t] + [vector[index] for vector in vectors]
-            else:
-                fields = [value for vector in vectors for value in (t, vector[index])]
-            stream.write(" " + "  ".join(f"{value:.10e}" for value in fields) + "\n")
-    return path
+    return write_wrdata(path, time, *vectors, single_scale=single_scale)
 
 
 def timeline(hold=200 * NS):
@@ -58,8 +48,7 @@ def timeline(hold=200 * NS):
 
 
 def run_cli(*args, cwd=ROOT, env=None):
-    return subprocess.run([sys.executable, "-m", "measure.settle", *args], cwd=cwd,
-                          capture_output=True, text=True, env=env)
+    return run_measure("measure.settle", *args, cwd=cwd, env=env)[0]
 
 
 # known answers

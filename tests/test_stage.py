@@ -1,14 +1,10 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import MeasureError, read_wrdata
 from measure.stage import cycles, nonoverlap, transfer
+from tests.helpers import run_measure
 
-ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
 PERIOD = 62.5 * NS
 DT = 0.02 * NS
@@ -57,13 +53,7 @@ def stage_file(path, count=9, errors=None, ph1e_fall=28 * NS, ph2_rise=31 * NS, 
 
 
 def run(path, *options):
-    done = subprocess.run([sys.executable, "-m", "measure.stage", str(path), *options], cwd=ROOT,
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_measure("measure.stage", path, *options)
 
 
 # known answers

@@ -1,15 +1,12 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import MeasureError
 from measure.startup import samples, startup
+from tests.helpers import run_measure, write_wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
 US = 1e-6
 PERIOD = 62.5 * NS
@@ -49,14 +46,7 @@ def approach(time, final, tau):
 
 
 def write(path, time, *vectors, single_scale=True):
-    with open(path, "w") as stream:
-        for index, t in enumerate(time):
-            if single_scale:
-                fields = [t] + [vector[index] for vector in vectors]
-            else:
-                fields = [value for vector in vectors for value in (t, vector[index])]
-            stream.write(" " + "  ".join(f"{value:.10e}" for value in fields) + "\n")
-    return path
+    return write_wrdata(path, time, *vectors, single_scale=single_scale)
 
 
 def exponential_file(path, cm_tau, tail_tau, cm_final=0.6, tail_final=TAIL, single_scale=True):
@@ -66,13 +56,7 @@ def exponential_file(path, cm_tau, tail_tau, cm_final=0.6, tail_final=TAIL, sing
 
 
 def run_cli(*args, env=None):
-    done = subprocess.run([sys.executable, "-m", "measure.startup", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_measure("measure.startup", *args, env=env)
 
 
 def first_probe_after(instant):

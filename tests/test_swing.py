@@ -1,14 +1,10 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import MeasureError
 from measure.swing import read_sweep, swing
+from tests.helpers import run_measure
 
-ROOT = Path(__file__).resolve().parents[1]
 STEP = 0.025
 
 # 25 mV steps halfway between the 25 mV multiples, so no point sits on a crossing
@@ -46,13 +42,7 @@ def at(vod, value):
 
 
 def run_cli(*args, env=None):
-    done = subprocess.run([sys.executable, "-m", "measure.swing", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, env=env)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_measure("measure.swing", *args, env=env)
 
 
 # known answers
