@@ -35,8 +35,8 @@ mode moves.
 ## Results
 
 Every figure below comes from the transistor-level schematics (no layout is drawn yet), in the
-sign-off run `signoff run signoff/gonfalon_swing.toml` of 2026-12-24 on the sources of this
-commit. Where a row binds at its worst corner or sample, the table gives that worst figure.
+sign-off run `signoff run signoff/gonfalon_swing.toml` of 2026-12-24 at commit 7f479e7, and the
+CI run at commit 59aa57e gave the same figures. Where a row binds at its worst corner or sample, the table gives that worst figure.
 
 | row of the specification | limit | result | where | state |
 |---|---|---|---|---|
