@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl stage test switch nodeset clean
+.PHONY: all rtl stage test switch nodeset crossings clean
 
 all: rtl
 
@@ -31,6 +31,11 @@ switch:
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out $(BUILD)/switch_$$corner || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# (writes doc/crossings.md from the runs, failures too)
+crossings: rtl
+	python3 -m doc.crossings --jobs 4
 
 # initial guess of the static benches, from the operating point at tt
 nodeset:
