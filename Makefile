@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl stage test switch nodeset crossings clean
+.PHONY: all rtl stage test switch crossings clean
 
 all: rtl
 
@@ -36,11 +36,6 @@ switch:
 # (writes doc/crossings.md from the runs, failures too)
 crossings: rtl
 	python3 -m doc.crossings --jobs 4
-
-# initial guess of the static benches, from the operating point at tt
-nodeset:
-	$(SIGNOFF) sim $(CONFIG) oplist --corner tt --out $(BUILD)/oplist
-	python3 benches/fixtures/nodeset.py $(BUILD)/oplist/spec/oplist/tt/oplist.txt benches/fixtures/static_nodeset.sp
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/stage $(BUILD)/switch_*

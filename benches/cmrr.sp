@@ -1,14 +1,17 @@
 * cmrr: common-mode rejection at 1 MHz and at DC, with mismatch
 .include ../ip/gs_analog.sp
 .include fixtures/stage.sp
-.param trim_code=32 level=0 insert=0
+.param trim_code=32 code_step=0 level=0 insert=0
 .include fixtures/static.sp
-.include fixtures/static_nodeset.sp
 
 .control
-* A failed operating point must stop the run. The transient fallback would otherwise return the
-* state after a short transient, with the inductive closures still open, as if it were a DC solution.
+* Tight tolerances, so that two solutions of one circuit agree to well under 10 uV. A failed
+* operating point stops the run at once instead of falling back on a long transient.
+option reltol=1e-5 vntol=1e-9
 optran 1 1 1 1n 2n 0
+* operating point
+* ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
+* under the steady reference current.
 op
 let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
 if closure_error gt 1e-3

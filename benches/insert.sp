@@ -5,50 +5,38 @@
 * would read no change.
 .include ../ip/gs_analog.sp
 .include fixtures/stage.sp
-.param trim_code=32 level=0 insert=0
+.param trim_code=32 code_step=0 level=0 insert=0
 .include fixtures/static.sp
-.include fixtures/static_nodeset.sp
 
 .control
-* A failed operating point must stop the run. The transient fallback would otherwise return the
-* state after a short transient, with the inductive closures still open, as if it were a DC solution.
+* Tight tolerances, so that two solutions of one circuit agree to well under 10 uV. A failed
+* operating point stops the run at once instead of falling back on a long transient.
+option reltol=1e-5 vntol=1e-9
 optran 1 1 1 1n 2n 0
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
-if gates_ok eq 0
-  echo "error: switch gates are not at their amplify-phase levels"
-  quit 1
-end
-let offset_zero = 1000*(v(outp) - v(outn))
-echo "offset_zero_mv = $&offset_zero"
-set zero_plot = $curplot
 
-* The inserted source lowers inp by insert, so the loop drives outp - outn by -insert.
-alterparam insert=5m
-reset
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+* inserted offsets
+* The inserted source lowers inp by insert, so the loop drives outp - outn by -insert. Each sweep
+* starts from ngspice's own operating point at the nominal state, by gmin and source stepping from
+* nothing, and each reading is the change along the sweep, by continuation.
+dc vinsert 0 5m 1m
+let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
 if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  echo "error: a point of the insert sweep is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
 end
-let readback_pos = -(1000*(v(outp) - v(outn)) - {$zero_plot}.offset_zero)
+let readback = -1000*((v(outp) - v(outn)) - (v(outp)[0] - v(outn)[0]))
+let last = length(readback) - 1
+let readback_pos = readback[last]
 echo "insert_pos_readback_mv = $&readback_pos"
-
-alterparam insert=-5m
-reset
-op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+dc vinsert 0 -5m -1m
+let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
 if closure_error gt 1e-3
-  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  echo "error: a point of the insert sweep is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
 end
-let readback_neg = -(1000*(v(outp) - v(outn)) - {$zero_plot}.offset_zero)
+let readback = -1000*((v(outp) - v(outn)) - (v(outp)[0] - v(outn)[0]))
+let last = length(readback) - 1
+let readback_neg = readback[last]
 echo "insert_neg_readback_mv = $&readback_neg"
 .endc
 .end

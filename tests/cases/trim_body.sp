@@ -4,8 +4,6 @@
 xdut src 0 gs_stub
 .control
 op
-let offset_mv = 1e3 * v(src) + {trim_code}
-print offset_mv
+print v(src)
 .endc
 .END
-
