@@ -1,11 +1,12 @@
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl stage test switch nodeset clean
+.PHONY: all rtl layout picture stage test switch nodeset clean
 
-all: rtl
+all: rtl layout
 
 # phase generator, compiled for d_cosim
 rtl: $(BUILD)/rtl/gs_phases.vvp
@@ -14,12 +15,24 @@ $(BUILD)/rtl/gs_phases.vvp: rtl/gs_phases.sv
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -s gs_phases_cosim -o $@ $<
 
+# the drawn core, from its klayout.db script (PYTHON_EXE is a Python with the klayout module)
+layout: $(BUILD)/gds/gs_core.gds
+
+$(BUILD)/gds/gs_core.gds: layout/gs_core.py
+	$(PYTHON_EXE) layout/gs_core.py $@
+
+# picture of the drawn core for the documents
+picture: doc/gs_core.png
+
+doc/gs_core.png: $(BUILD)/gds/gs_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 # the main job: the gain-of-2 stage, clocked by gs_phases, at the typical corner
 stage: rtl
 	$(SIGNOFF) sim $(CONFIG) stage --corner tt --out $(BUILD)/stage
 
 # the test command: product code tests, then the sign-off of every configuration
-test: rtl
+test: rtl layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
@@ -38,4 +51,4 @@ nodeset:
 	python3 benches/fixtures/nodeset.py $(BUILD)/oplist/spec/oplist/tt/oplist.txt benches/fixtures/static_nodeset.sp
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/stage $(BUILD)/switch_*
+	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/stage $(BUILD)/switch_*

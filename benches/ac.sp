@@ -4,6 +4,10 @@
 .param trim_code=32 level=0 insert=0
 .include fixtures/static.sp
 .include fixtures/static_nodeset.sp
+.include fixtures/core_copies.sp
+
+xcopies vdda inp inn outp outn xdut.ncs_p xdut.ncs_n xdut.ncg_p xdut.ncg_n xdut.pcs_p xdut.pcs_n
++ xdut.pcg_p xdut.pcg_n xdut.vtg xdut.xcore.tail core_copies
 
 .control
 * A failed operating point must stop the run. The transient fallback would otherwise return the
@@ -28,15 +32,15 @@ echo "out_diff_mv = $&out_diff"
 * headroom of the core
 * V_DS - V_DSsat of M1 to M6, both halves
 foreach dev xm1 xm2 xm3 xm4
-  let m = 1000*(@n.xdut.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss])
+  let m = 1000*(@n.xcopies.{$dev}.nsg13_lv_nmos[vds] - @n.xcopies.{$dev}.nsg13_lv_nmos[vdss])
   echo "{$dev}_margin_mv = $&m"
 end
 foreach dev xm5 xm6
-  let m = 1000*(abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[vdss]))
+  let m = 1000*(abs(@n.xcopies.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcopies.{$dev}.nsg13_lv_pmos[vdss]))
   echo "{$dev}_margin_mv = $&m"
 end
 let m7_vsd = 1000*(v(vdda) - v(xdut.pcs_p))
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+let tail_ua = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
 echo "m7_vsd_mv = $&m7_vsd"
 echo "tail_ua = $&tail_ua"
 let supply_ua = -1e6*i(vdda)
@@ -69,7 +73,7 @@ foreach tag m50 m25 0 p25 p50
     echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
     quit 1
   end
-  let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+  let tail_ua = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
   echo "tail_{$tag}_ua = $&tail_ua"
   echo "vtg_{$tag}_v = $&v(xdut.vtg)"
   let next_shift = $shift + 0.025

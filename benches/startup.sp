@@ -3,6 +3,11 @@
 .include ../ip/gs_analog.sp
 .include fixtures/stage.sp
 .include fixtures/clocked.sp
+.include fixtures/core_copies.sp
+
+xcopies vdda inp inn outp outn xdut.xanalog.ncs_p xdut.xanalog.ncs_n
++ xdut.xanalog.ncg_p xdut.xanalog.ncg_n xdut.xanalog.pcs_p xdut.xanalog.pcs_n xdut.xanalog.pcg_p
++ xdut.xanalog.pcg_n xdut.xanalog.vtg xdut.xanalog.xcore.tail core_copies
 
 * both supplies ramp together
 Vdda vdda 0 pwl(0 0 1u {vdd})
@@ -12,10 +17,10 @@ Vin vin 0 0
 
 .control
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(ph2) @n.xdut.xanalog.xcore.xm9.nsg13_lv_nmos[ids]
+save v(outp) v(outn) v(ph2) @n.xcopies.xm9.nsg13_lv_nmos[ids]
 tran 50p 2.2u
 let cm = (v(outp) + v(outn))/2
-let tail = @n.xdut.xanalog.xcore.xm9.nsg13_lv_nmos[ids]
+let tail = @n.xcopies.xm9.nsg13_lv_nmos[ids]
 set wr_singlescale
 wrdata startup.txt cm tail v(ph2)
 .endc

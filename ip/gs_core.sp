@@ -25,11 +25,4 @@ XM6 outp pcg_n pcs_n vdda sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=
 XM7 pcs_p vlg vdda vdda sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   ; 80 mV at 0.3 mA with vlg near 0.45 V
 XM8 pcs_n vlg vdda vdda sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
-* wire estimates
-Cw_ncs_p ncs_p vss 15f   ; estimated wiring
-Cw_ncs_n ncs_n vss 15f
-Cw_pcs_p pcs_p vss 15f
-Cw_pcs_n pcs_n vss 15f
-Cw_tail tail vss 10f
-
 .ends gs_core

@@ -94,7 +94,8 @@ The whole CI run took 20 min 42 s (133 CPU minutes) and ended SIGNOFF OPEN.
 ## Setting up
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog for the
-phase generator's co-simulation, Python 3 with NumPy and pytest, and `signoff`, the sign-off
+phase generator's co-simulation, Python 3 with NumPy and pytest, a Python with the klayout module
+for the layout (named by $PYTHON_EXE, python3 by default), and `signoff`, the sign-off
 command installed on the machine. signoff judges every row of the specification; only a run
 whose last line is SIGNOFF PASS is signed off.
 
@@ -107,7 +108,8 @@ The tests (pytest of the product code, then the sign-off of every configuration 
 
     python3 -m pip install numpy pytest && make test
 
-`make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot, and `make nodeset`
+`make layout` draws the core into build/gds/gs_core.gds, and `make picture` renders it into
+doc/gs_core.png. `make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot, and `make nodeset`
 rewrites the initial guess of the static benches from the operating point at tt.
 
 ## Layout of the repository
@@ -116,6 +118,7 @@ rewrites the initial guess of the static benches from the operating point at tt.
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the two levels above (gs_analog, gonfalon_swing) |
 | rtl/ | gs_phases, the phase generator |
+| layout/ | the klayout.db script that draws gs_core, and the script for its picture |
 | benches/ | ngspice decks, and in fixtures/ the stage, the static and clocked testbenches |
 | measure/, trim/ | post-processing of the benches, and the production trim procedure |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
