@@ -3,13 +3,17 @@
 .include fixtures/stage.sp
 .param trim_code=32 code_step=0 level=0 insert=0
 .include fixtures/static.sp
+.include fixtures/core_copies.sp
+
+xcopies vdda inp inn outp outn xdut.ncs_p xdut.ncs_n xdut.ncg_p xdut.ncg_n xdut.pcs_p xdut.pcs_n
++ xdut.pcg_p xdut.pcg_n xdut.vtg xdut.xcore.tail core_copies
 
 .control
 * Tight tolerances, so that two solutions of one circuit agree to well under 10 uV. A failed
 * operating point stops the run at once instead of falling back on a long transient.
 option reltol=1e-5 vntol=1e-9
 optran 1 1 1 1n 2n 0
-save all @n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+save all @n.xcopies.xm9.nsg13_lv_nmos[ids]
 
 * homotopy
 * The supplies come up from zero along vpath, every point a DC solution, and the DC figures are
@@ -53,15 +57,15 @@ end
 * headroom of the core
 * V_DS - V_DSsat of M1 to M6, both halves
 foreach dev xm1 xm2 xm3 xm4
-  let m = 1000*(@n.xdut.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{$dev}.nsg13_lv_nmos[vdss])
+  let m = 1000*(@n.xcopies.{$dev}.nsg13_lv_nmos[vds] - @n.xcopies.{$dev}.nsg13_lv_nmos[vdss])
   echo "{$dev}_margin_mv = $&m"
 end
 foreach dev xm5 xm6
-  let m = 1000*(abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.{$dev}.nsg13_lv_pmos[vdss]))
+  let m = 1000*(abs(@n.xcopies.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcopies.{$dev}.nsg13_lv_pmos[vdss]))
   echo "{$dev}_margin_mv = $&m"
 end
 let m7_vsd = 1000*(v(vdda) - v(xdut.pcs_p))
-let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+let tail_ua = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
 echo "m7_vsd_mv = $&m7_vsd"
 echo "tail_ua = $&tail_ua"
 let supply_ua = -1e6*i(edda)
@@ -93,7 +97,7 @@ foreach step 0.025 -0.025
     echo "error: a point of the common-mode sweep is not a DC solution, its loop closures disagree by $&closure_error V"
     quit 1
   end
-  let tail = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+  let tail = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
   let vtg = v(xdut.vtg)
   if length(tail) ne 3
     echo "error: the common-mode sweep has $&length(tail) points, expected 3"
