@@ -1,7 +1,7 @@
 * cmrr: common-mode rejection at 1 MHz and at DC, with mismatch
 .include ../ip/gs_analog.sp
 .include fixtures/stage.sp
-.param trim_code=32 code_step=0 level=0 insert=0
+.param trim_code=32 level=0 insert=0
 .include fixtures/static.sp
 
 .control

@@ -5,7 +5,7 @@
 * would read no change.
 .include ../ip/gs_analog.sp
 .include fixtures/stage.sp
-.param trim_code=32 code_step=0 level=0 insert=0
+.param trim_code=32 level=0 insert=0
 .include fixtures/static.sp
 
 .control

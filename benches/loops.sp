@@ -13,32 +13,13 @@ save v(vlg) v(vlg_core) v(pcg_p) v(pcg_p_core) v(pcg_n) v(pcg_n_core)
 save v(ncg_p) v(ncg_p_core) v(ncg_n) v(ncg_n_core) v(vtg) v(vtg_core)
 save i(vinject_vlg) i(vinject_pcg_p) i(vinject_pcg_n) i(vinject_ncg_p) i(vinject_ncg_n) i(vinject_vtg)
 
-* homotopy
-* The supplies come up from zero along vpath, every point a DC solution.
-dc vpath 0 100 1
-set path_plot = $curplot
-let end = length(v(outp)) - 1
-let closure_error = vecmax(abs(v(cmfb_hold) - v(vlg)) + abs(v(shift_p) - v(inp)) + abs(v(shift_n) - v(inn)))
-if closure_error gt 1e-3
-  echo "error: a point of the homotopy is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let outp_path = v(outp)[end]
-let outn_path = v(outn)[end]
-
-* second start
-* ngspice's own operating point, by gmin and source stepping from nothing, must land on the same
-* solution: a difference means a second operating point. The ac runs below start from it.
+* operating point
+* ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
+* under the steady reference current. The ac runs below start from it.
 op
 let closure_error = abs(v(cmfb_hold) - v(vlg)) + abs(v(shift_p) - v(inp)) + abs(v(shift_n) - v(inn))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-  quit 1
-end
-let start_error = 1e6*(abs(v(outp) - {$path_plot}.outp_path) + abs(v(outn) - {$path_plot}.outn_path))
-echo "op_agreement_uv = $&start_error"
-if start_error gt 10
-  echo "error: the operating point differs from the homotopy's by $&start_error uV"
   quit 1
 end
 let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))

@@ -111,36 +111,32 @@ def test_body_and_deck():
     assert body[0] == f".include {CASES / 'trim_sources.sp'}"
     assert body[1] == ".include /dev/null"
     assert not any("title" in line or line.strip().lower() == ".end" for line in body)
-    deck = assemble("offset, corner", "/h.sp", "/n.sp", body, 7, 9).splitlines()
-    assert deck[:4] == ["* offset, corner", ".include /h.sp", ".include /n.sp", ".param code_first=7 code_last=9"]
+    deck = assemble("offset, corner, code 7", "/h.sp", "/n.sp", 7, body).splitlines()
+    assert deck[:4] == ["* offset, corner, code 7", ".include /h.sp", ".include /n.sp", ".param trim_code=7"]
     assert deck[4:-1] == body
     assert deck[-1] == ".end"
 
 
-def listing(codes, value=lambda code: 1.5 - 0.38 * code):
-    return "Circuit: x\n" + "".join(f"offset_mv {code} = {value(code):.6e}\n" for code in codes)
-
-
-def test_parse_reads_every_code():
-    # the codes in reverse order, with unequal offsets, come back by code
-    offsets = parse(listing(reversed(range(64))), 0, "deck")
-    assert sorted(offsets) == list(range(64))
-    assert offsets[0] == pytest.approx(1.5) and offsets[63] == pytest.approx(1.5 - 0.38 * 63)
+def test_body_setting_trim_code_fails(tmp_path):
+    (tmp_path / "body.sp").write_text("* title\n.param trim_code=3\n.end\n")
+    with pytest.raises(BenchError, match="trim_code"):
+        read_body(tmp_path / "body.sp")
 
 
 @pytest.mark.parametrize("output, code, message", [
-    ("Circuit: x\n", 0, "64 codes without"),
-    (listing(range(63)), 0, "1 codes without an offset_mv line, the first 63"),
-    (listing([*range(64), 5]), 0, "code 5 read twice"),
-    (listing(range(64)), 1, "exited with 1"),
-    (listing(range(64)) + "Error: no such vector\n", 0, "Error"),
-    (listing(range(64)).replace("offset_mv 7 = ", "offset_mv 7 = 1,"), 0, "not a number"),
-    (listing(range(64)) + "offset_mv 64 = 1.0\n", 0, "not a trim code"),
-    (listing(range(64)) + "offset_mv 2.5 = 1.0\n", 0, "not a trim code"),
+    ("Circuit: x\noffset_mv = 1.5e+00\n", 0, None),
+    ("Circuit: x\n", 0, "0 offset_mv"),
+    ("offset_mv = 1.5\noffset_mv = 1.5\n", 0, "2 offset_mv"),
+    ("offset_mv = 1.5\n", 1, "exited with 1"),
+    ("offset_mv = 1.5\nError: no such vector\n", 0, "Error"),
+    ("offset_mv = 1,5\n", 0, "not a number"),
 ])
-def test_parse_fails(output, code, message):
-    with pytest.raises(BenchError, match=message):
-        parse(output, code, "deck")
+def test_parse(output, code, message):
+    if message is None:
+        assert parse(output, code, "deck") == 1.5
+    else:
+        with pytest.raises(BenchError, match=message):
+            parse(output, code, "deck")
 
 
 # whole bench with a fake ngspice
@@ -195,13 +191,13 @@ def test_hold_mode_trims_at_27_c(bench):
     assert figures["step_mv"] == pytest.approx(-0.38, abs=1e-9)
     assert figures["span_low_mv"] == pytest.approx(11.97, abs=1e-9)
     assert figures["span_high_mv"] == pytest.approx(-11.97, abs=1e-9)
-    # one run at the trim condition and one at the corner
-    assert sorted(Path(bench.env["FAKE_LOG"]).read_text().split()) == ["run@105:39-40", "run@27:0-63"]
+    calls = Path(bench.env["FAKE_LOG"]).read_text().split()
+    assert "39@27" in calls and "39@105" in calls and "40@105" in calls
+    assert "0@27" in calls and "63@27" in calls and "0@105" not in calls
 
 
-@pytest.mark.parametrize("fake_mode, message", [("silent", "codes without"), ("twice", "read twice"),
-                                                ("missing", "codes without an offset_mv line"), ("exit1", "exited with 1"),
-                                                ("error", "Error")])
+@pytest.mark.parametrize("fake_mode, message", [("silent", "0 offset_mv"), ("twice", "2 offset_mv"),
+                                                ("exit1", "exited with 1"), ("error", "Error")])
 @pytest.mark.parametrize("mode", ["trim", "hold"])
 def test_failed_simulation_fails(bench, mode, fake_mode, message):
     done, figures = bench(mode, fake_mode)
@@ -222,10 +218,3 @@ def test_missing_ngspice_fails(bench):
     done, _ = bench("trim")
     assert done.returncode != 0
     assert "ngspice" in done.stderr
-
-
-def test_parse_of_a_code_range():
-    offsets = parse(listing([40, 39]), 0, "deck", range(39, 41))
-    assert offsets == {39: pytest.approx(1.5 - 0.38 * 39), 40: pytest.approx(1.5 - 0.38 * 40)}
-    with pytest.raises(BenchError, match="not a trim code"):
-        parse(listing([38, 39, 40]), 0, "deck", range(39, 41))

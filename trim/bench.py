@@ -1,4 +1,4 @@
-"""Trim and hold benches of the offset trim, one ngspice run a condition that solves every code."""
+"""Trim and hold benches of the offset trim, one ngspice .op per code."""
 
 import argparse
 import os
@@ -7,15 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from trim.procedure import CODE_MAX, CODE_MIN, STEP_MV, TrimError, check_reading, span, trim
+from trim.procedure import CODE_MAX, STEP_MV, TrimError, check_reading, span, trim
 
 TRIM_TEMP = "27"
 TRIM_VDD = "1.2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 INCLUDE = re.compile(r"""^(\s*\.(?:include|inc|lib)\s+)(["']?)([^\s"']+)\2(.*)$""", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*offset_mv\s+(\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
-CODES = range(CODE_MAX + 1)
+FIGURE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 FAILURE = re.compile(r"\berror\b|aborted", re.IGNORECASE)
 
 
@@ -68,6 +67,8 @@ def read_body(path):
 
     body = []
     for line in lines:
+        if re.match(r"\s*\.param\b.*\btrim_code\s*=", line, re.IGNORECASE):
+            raise BenchError(f"{path}: the body sets trim_code itself")
         match = INCLUDE.match(line)
         # a .lib with no section is a section header, not a file
         is_file = match and (not match.group(1).strip().lower().startswith(".lib") or match.group(4).strip())
@@ -78,34 +79,24 @@ def read_body(path):
     return body
 
 
-def assemble(title, header, netlist, body, first, last):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".param code_first={first} code_last={last}"]
+def assemble(title, header, netlist, code, body):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".param trim_code={code}"]
     return "\n".join(lines + body + [".end"]) + "\n"
 
 
-def parse(output, returncode, label, codes=CODES):
-    """Offset in mV of each code of codes, from the run's 'offset_mv CODE = VALUE' lines."""
+def parse(output, returncode, label):
     if returncode != 0:
         raise BenchError(f"{label}: ngspice exited with {returncode}")
     for line in output.splitlines():
         if FAILURE.search(line):
             raise BenchError(f"{label}: ngspice reports: {line.strip()}")
-    offsets = {}
-    for code_text, value_text in FIGURE.findall(output):
-        try:
-            code, value = float(code_text), float(value_text)
-        except ValueError:
-            raise BenchError(f"{label}: offset_mv {code_text} = {value_text} is not a number") from None
-        if code != round(code) or int(round(code)) not in codes:
-            raise BenchError(f"{label}: {code_text} is not a trim code")
-        if int(round(code)) in offsets:
-            raise BenchError(f"{label}: code {int(round(code))} read twice")
-        offsets[int(round(code))] = value
-    missing = [code for code in codes if code not in offsets]
-    if missing:
-        raise BenchError(f"{label}: {len(missing)} codes without an offset_mv line, the first {missing[0]}")
-    return offsets
+    figures = FIGURE.findall(output)
+    if len(figures) != 1:
+        raise BenchError(f"{label}: {len(figures)} offset_mv lines, expected exactly one")
+    try:
+        return float(figures[0])
+    except ValueError:
+        raise BenchError(f"{label}: offset_mv = {figures[0]} is not a number") from None
 
 
 def kit_osdi(header):
@@ -133,25 +124,21 @@ class Bench:
         init = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in OSDI]
         (self.directory / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    def meter(self, tag, header, first=CODE_MIN, last=CODE_MAX):
-        """measure(code), from one ngspice run that solves the codes first to last at this header's condition."""
-        codes = range(first, last + 1)
-        table = {}
+    def meter(self, tag, header):
+        """A cached measure(code) that runs one ngspice .op per code."""
+        readings = {}
 
         def measure(code):
-            if code not in codes:
-                raise BenchError(f"{tag}: code {code} is outside the run's codes {first} to {last}")
-            if not table:
-                table.update(self.run(tag, header, codes))
-            return table[code]
+            if code not in readings:
+                readings[code] = self.run(tag, header, code)
+            return readings[code]
 
         return measure
 
-    def run(self, tag, header, codes):
-        name = f"trim_{tag}"
+    def run(self, tag, header, code):
+        name = f"trim_{tag}_{code:02d}"
         deck = self.directory / f"{name}.sp"
-        deck.write_text(assemble(f"gonfalon_swing offset at codes {codes[0]} to {codes[-1]}, {tag}", header,
-                                 self.netlist, self.body, codes[0], codes[-1]))
+        deck.write_text(assemble(f"gonfalon_swing offset, {tag}, code {code}", header, self.netlist, code, self.body))
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory, stdin=subprocess.DEVNULL,
                                   capture_output=True, text=True)
@@ -159,7 +146,7 @@ class Bench:
             raise BenchError(f"cannot start ngspice: {error}") from None
         output = done.stdout + done.stderr
         (self.directory / f"{name}.log").write_text(output)
-        return parse(output, done.returncode, deck.name, codes)
+        return parse(output, done.returncode, deck.name)
 
 
 def run_trim(bench, step_mv):
@@ -177,8 +164,8 @@ def run_hold(bench, step_mv):
     result = trim(at_trim, step_mv)
     low, high = span(at_trim, result.raw_mv)
 
+    held = bench.meter("hold", bench.header)
     lower = min(result.code, CODE_MAX - 1)
-    held = bench.meter("hold", bench.header, lower, lower + 1)
     offset = check_reading(result.code, held(result.code))
     step = check_reading(lower + 1, held(lower + 1)) - check_reading(lower, held(lower))
     return {"offset_mv": offset, "code": result.code, "trimmed_mv": result.offset_mv, "step_mv": step,
@@ -188,7 +175,7 @@ def run_hold(bench, step_mv):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m trim.bench", description=__doc__)
     parser.add_argument("mode", choices=("trim", "hold"))
-    parser.add_argument("body", help="ngspice deck body that prints offset_mv CODE = VALUE for every code")
+    parser.add_argument("body", help="ngspice deck body that prints offset_mv for {trim_code}")
     parser.add_argument("--step-mv", type=float, default=STEP_MV, help=f"trim step per code (default {STEP_MV})")
     args = parser.parse_args(argv)
 

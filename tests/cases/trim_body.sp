@@ -4,6 +4,8 @@
 xdut src 0 gs_stub
 .control
 op
-print v(src)
+let offset_mv = 1e3 * v(src) + {trim_code}
+print offset_mv
 .endc
 .END
+
