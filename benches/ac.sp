@@ -58,22 +58,72 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
 * tail current against the input common mode
-* The inputs are moved from vcmi in 25 mV steps, and the replica loop should hold the tail.
-set shift = -0.05
-foreach tag m50 m25 0 p25 p50
-  alter vcm_shift_p = $shift
-  alter vcm_shift_n = $shift
-  op
-  let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
-  if closure_error gt 1e-3
-    echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
-    quit 1
-  end
-  let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
-  echo "tail_{$tag}_ua = $&tail_ua"
-  echo "vtg_{$tag}_v = $&v(xdut.vtg)"
-  let next_shift = $shift + 0.025
-  set shift = "$&next_shift"
+* Both inputs move together from vcmi, and the replica loop should hold the tail within 5 %. Each
+* sweep starts at the operating level and steps outward 5 mV at a time, because a fresh operating
+* point at each level does not converge at every corner.
+let tail_mv = 1000*v(xdut.xcore.tail)
+echo "tail_mv = $&tail_mv"
+save @n.xdut.xcore.xm9.nsg13_lv_nmos[ids] v(xdut.vtg)
+save v(cmfb_hold) v(xdut.vlg) v(close_p) v(inp) v(close_n) v(inn)
+
+* downward
+dc vcm_shift 0 -0.05 -0.005
+let points = length(v(inp))
+if points ne 11
+  echo "error: the input common-mode sweep stopped after $&points of 11 points"
+  quit 1
 end
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+if sweep_error gt 1e-3
+  echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
+  quit 1
+end
+let tail = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+let deviation = 100*(tail/tail[0] - 1)
+let vtg = v(xdut.vtg)
+let tail_0_ua = tail[0]
+echo "tail_0_ua = $&tail_0_ua"
+let vtg_0_v = vtg[0]
+echo "vtg_0_v = $&vtg_0_v"
+let tail_m25_ua = tail[5]
+echo "tail_m25_ua = $&tail_m25_ua"
+let vtg_m25_v = vtg[5]
+echo "vtg_m25_v = $&vtg_m25_v"
+let tail_m25_pct = deviation[5]
+echo "tail_m25_pct = $&tail_m25_pct"
+let tail_m50_ua = tail[10]
+echo "tail_m50_ua = $&tail_m50_ua"
+let vtg_m50_v = vtg[10]
+echo "vtg_m50_v = $&vtg_m50_v"
+let tail_m50_pct = deviation[10]
+echo "tail_m50_pct = $&tail_m50_pct"
+
+* upward
+dc vcm_shift 0 0.05 0.005
+let points = length(v(inp))
+if points ne 11
+  echo "error: the input common-mode sweep stopped after $&points of 11 points"
+  quit 1
+end
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+if sweep_error gt 1e-3
+  echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
+  quit 1
+end
+let tail = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
+let deviation = 100*(tail/tail[0] - 1)
+let vtg = v(xdut.vtg)
+let tail_p25_ua = tail[5]
+echo "tail_p25_ua = $&tail_p25_ua"
+let vtg_p25_v = vtg[5]
+echo "vtg_p25_v = $&vtg_p25_v"
+let tail_p25_pct = deviation[5]
+echo "tail_p25_pct = $&tail_p25_pct"
+let tail_p50_ua = tail[10]
+echo "tail_p50_ua = $&tail_p50_ua"
+let vtg_p50_v = vtg[10]
+echo "vtg_p50_v = $&vtg_p50_v"
+let tail_p50_pct = deviation[10]
+echo "tail_p50_pct = $&tail_p50_pct"
 .endc
 .end

@@ -46,6 +46,11 @@ echo "ncg_v = $&ncg_v"
 * Default tolerances: tightened ones (reltol 1e-5, vntol 1e-9) made the sweep's first point fail to
 * converge at ss_cold, and at tt they give the same swing to five digits.
 set wr_singlescale
+save v(outp) v(outn) v(inp) v(inn) v(cmfb_hold) v(xdut.vlg) v(close_p) v(close_n)
+save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xm4.nsg13_lv_nmos[vds] @n.xdut.xcore.xm4.nsg13_lv_nmos[vdss]
 dc vlevel 0 1.1 0.01
 let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
 if sweep_error gt 1e-3
@@ -58,6 +63,18 @@ let cm = (v(outp) + v(outn))/2
 let gain_db = 20*log10(abs(deriv(vod)/deriv(vid)))
 setscale vod
 wrdata swing.txt gain_db cm
+
+* margins at the 1.0 Vpp point (vlevel = 0.5 V), where outp sits at its lowest
+if length(vod) lt 51
+  echo "error: the sweep ended before its 1.0 Vpp point"
+  quit 1
+end
+let out_low = v(outp)[50]
+let m2 = 1000*(@n.xdut.xcore.xm2.nsg13_lv_nmos[vds][50] - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss][50])
+let m4 = 1000*(@n.xdut.xcore.xm4.nsg13_lv_nmos[vds][50] - @n.xdut.xcore.xm4.nsg13_lv_nmos[vdss][50])
+echo "outp_low_v = $&out_low"
+echo "xm2_margin_low_mv = $&m2"
+echo "xm4_margin_low_mv = $&m4"
 set appendwrite
 dc vlevel -0.01 -1.1 -0.01
 let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
@@ -71,5 +88,17 @@ let cm = (v(outp) + v(outn))/2
 let gain_db = 20*log10(abs(deriv(vod)/deriv(vid)))
 setscale vod
 wrdata swing.txt gain_db cm
+
+* margins at the other 1.0 Vpp point (vlevel = -0.5 V), where outn sits at its lowest
+if length(vod) lt 50
+  echo "error: the sweep ended before its 1.0 Vpp point"
+  quit 1
+end
+let out_low = v(outn)[49]
+let m1 = 1000*(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds][49] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss][49])
+let m3 = 1000*(@n.xdut.xcore.xm3.nsg13_lv_nmos[vds][49] - @n.xdut.xcore.xm3.nsg13_lv_nmos[vdss][49])
+echo "outn_low_v = $&out_low"
+echo "xm1_margin_low_mv = $&m1"
+echo "xm3_margin_low_mv = $&m3"
 .endc
 .end

@@ -6,16 +6,16 @@ XM1 ncs_p inp tail vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.0
 XM2 ncs_n inn tail vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
 * linear tail
-XM9 tail vtg vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; 45 mV across it at 0.6 mA with vtg near 0.55 V
+XM9 tail vtg vss vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; 45 mV across it at 0.6 mA with vtg near 0.55 V
 
 * replica pair and tail at one quarter
 XM1R rep inp rtail vss sg13_lv_nmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; four of the sixteen fingers of M1
 XM2R rep inn rtail vss sg13_lv_nmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XM9R rtail vtg vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u    ; four of the sixteen fingers of M9
+XM9R rtail vtg vss vss sg13_lv_nmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u    ; four of the sixteen fingers of M9
 
 * NMOS cascodes
-XM3 outn ncg_p ncs_p vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; wide for a low V_DSsat at the bottom of the swing, short for the ncs load
-XM4 outp ncg_n ncs_n vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u
+XM3 outn ncg_p ncs_p vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; wide for a low V_DSsat at the bottom of the swing, short for the ncs load
+XM4 outp ncg_n ncs_n vss sg13_lv_nmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
 * PMOS cascodes
 XM5 outn pcg_p pcs_p vdda sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; wide for the 0.15 V left at the top of the swing

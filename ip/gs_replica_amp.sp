@@ -13,12 +13,18 @@ XMPOC rep ibc c vdda sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u
 XMPT t ib vdda vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; I_C/10, so the trim follows the tail
 XMPTC itrim ibc t vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
-* five-transistor amplifier
+* amplifier, a current-mirror OTA
+* Its output is a PMOS mirror against an NMOS mirror, so vtg can rise to about vdda - 0.1 V and the
+* tail still holds when the input common mode falls and the tail runs out of V_DS.
 XMTAIL s ib vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
-XMIN1 d1 rep s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; narrow, so V_SG lifts the output range to about 0.8 V
-XMIN2 vtg vpc s vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLD1 d1 d1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for gain, the systematic offset moves the replica drain
-XMLD2 vtg d1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMIN1 da vpc s vdda sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; wide, so the tail keeps its V_SD at the slow cold corner
+XMIN2 db rep s vdda sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XMLA da da vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLB db db vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMOA x da vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMOB vtg db vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for gain
+XMPX x x vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XMPY vtg x vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; wide for a low V_SDsat, which sets the ceiling of vtg
 
 * Miller compensation
 * The replica is the inverting second stage, so the cap splits the vtg and rep poles; the resistor cancels the right-half-plane zero.
