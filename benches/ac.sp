@@ -39,6 +39,8 @@ let m7_vsd = 1000*(v(vdda) - v(xdut.pcs_p))
 let tail_ua = 1e6*@n.xdut.xcore.xm9.nsg13_lv_nmos[ids]
 echo "m7_vsd_mv = $&m7_vsd"
 echo "tail_ua = $&tail_ua"
+let tail_mv = 1000*v(xdut.xcore.tail)
+echo "tail_mv = $&tail_mv"
 let supply_ua = -1e6*i(vdda)
 echo "supply_ua = $&supply_ua"
 
@@ -61,8 +63,6 @@ echo "pm_deg = $&pm_deg"
 * Both inputs move together from vcmi, and the replica loop should hold the tail within 5 %. Each
 * sweep starts at the operating level and steps outward 5 mV at a time, because a fresh operating
 * point at each level does not converge at every corner.
-let tail_mv = 1000*v(xdut.xcore.tail)
-echo "tail_mv = $&tail_mv"
 save @n.xdut.xcore.xm9.nsg13_lv_nmos[ids] v(xdut.vtg)
 save v(cmfb_hold) v(xdut.vlg) v(close_p) v(inp) v(close_n) v(inn)
 

@@ -15,11 +15,11 @@ XMPD pd pd vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4
 XMPCM vcmi pd vdda vdda sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u   ; four units, 40 uA
 
 * vpc from an M1 finger held at the edge of saturation
-* The shifter diode runs at a few times M1's density, so the follower puts vpc about one overdrive
+* The shifter diode runs at about seven times M1's density, so the follower puts vpc about one overdrive
 * above the tail replica, and the M1 finger under it (mirrored from M1D) sits just past V_DSsat.
 XMPCS vcs pd vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
 XMPCD vcg pd vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
-XMCS vcs vcs ptail vss sg13_lv_nmos w=0.9u l=0.3u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u   ; shifter diode
+XMCS vcs vcs ptail vss sg13_lv_nmos w=0.8u l=0.3u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   ; shifter diode
 XM1D vcg vcg ptail vss sg13_lv_nmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; one M1 finger, near M1's density
 XMCF vdda vcs vpc vss sg13_lv_nmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; follower
 XM1V vpc vcg ptail vss sg13_lv_nmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; the replica finger at the edge of saturation

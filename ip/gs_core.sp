@@ -6,7 +6,7 @@ XM1 ncs_p inp tail vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.0
 XM2 ncs_n inn tail vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u
 
 * linear tail
-XM9 tail vtg vss vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; 45 mV across it at 0.6 mA with vtg near 0.55 V
+XM9 tail vtg vss vss sg13_lv_nmos w=80u l=0.3u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; short, so vtg still carries 0.6 mA with 10 mV across it below vdda - 0.15 V
 
 * replica pair and tail at one quarter
 XM1R rep inp rtail vss sg13_lv_nmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; four of the sixteen fingers of M1

@@ -28,7 +28,7 @@ XMPY vtg x vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9
 
 * Miller compensation
 * The replica is the inverting second stage, so the cap splits the vtg and rep poles; the resistor cancels the right-half-plane zero.
-XCC vtg z cap_cmim w=25u l=25u   ; about 0.95 pF, for a loop unity gain near 20 MHz
+XCC vtg z cap_cmim w=25u l=25u   ; about 0.95 pF, loop unity gain 80 to 115 MHz
 XRZ z rep vss rppd w=1u l=12u    ; about 4 kOhm, near 1/g_m of the replica
 
 .ends gs_replica_amp
