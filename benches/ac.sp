@@ -13,11 +13,10 @@ xcopies vdda inp inn outp outn xdut.ncs_p xdut.ncs_n xdut.ncg_p xdut.ncg_n xdut.
 * operating point stops the run at once instead of falling back on a long transient.
 option reltol=1e-5 vntol=1e-9
 optran 1 1 1 1n 2n 0
-save all @n.xcopies.xm9.nsg13_lv_nmos[ids]
 
 * operating point
-* ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
-* under the steady reference current.
+* ngspice's own solve from nothing: the direct iteration, gmin stepping, then source stepping, which
+* ramps the supplies under the steady reference current.
 op
 let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
 if closure_error gt 1e-3
@@ -34,8 +33,6 @@ let out_cm = (v(outp) + v(outn))/2
 let out_diff = 1000*(v(outp) - v(outn))
 echo "out_cm_v = $&out_cm"
 echo "out_diff_mv = $&out_diff"
-let outp_op = v(outp)
-let outn_op = v(outn)
 
 * headroom of the core
 * V_DS - V_DSsat of M1 to M6, both halves
@@ -51,8 +48,21 @@ let m7_vsd = 1000*(v(vdda) - v(xdut.pcs_p))
 let tail_ua = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
 echo "m7_vsd_mv = $&m7_vsd"
 echo "tail_ua = $&tail_ua"
+let tail_mv = 1000*v(xdut.xcore.tail)
+echo "tail_mv = $&tail_mv"
 let supply_ua = -1e6*i(vdda)
 echo "supply_ua = $&supply_ua"
+
+* second start
+* The same circuit solved again by source stepping alone, a homotopy of its own, must land on the
+* same solution: a difference means a second operating point.
+let outp_op = v(outp)
+let outn_op = v(outn)
+optran 0 0 1 1n 2n 0
+op
+let start_error = 1e6*(abs(v(outp) - {$op_plot}.outp_op) + abs(v(outn) - {$op_plot}.outn_op))
+echo "op_agreement_uv = $&start_error"
+optran 1 1 1 1n 2n 0
 
 * open loop
 ac dec 20 1 10G
@@ -70,44 +80,70 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
 * tail current against the input common mode
-* Both inputs start 50 mV off vcmi and come back to it in 25 mV steps by continuation, and the
-* replica loop should hold the tail. Each sweep's first point is a solve of its own, so each sweep
-* ends at the operating level by a path of its own, and must land on the operating point: a
-* difference would mean a second operating point.
-foreach start 0.05 -0.05
-  if $start gt 0
-    set side = p
-  else
-    set side = m
-  end
-  let shift_step = -$start/2
-  dc vcm_shift $start 0 $&shift_step
-  let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
-  if closure_error gt 1e-3
-    echo "error: a point of the common-mode sweep is not a DC solution, its loop closures disagree by $&closure_error V"
-    quit 1
-  end
-  let tail = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
-  let vtg = v(xdut.vtg)
-  if length(tail) ne 3
-    echo "error: the common-mode sweep has $&length(tail) points, expected 3"
-    quit 1
-  end
-  let error_here = 1e6*(abs(v(outp)[2] - {$op_plot}.outp_op) + abs(v(outn)[2] - {$op_plot}.outn_op))
-  set error_{$side} = "$&error_here"
-  let tail_50 = tail[0]
-  let tail_25 = tail[1]
-  let vtg_50 = vtg[0]
-  let vtg_25 = vtg[1]
-  echo "tail_{$side}25_ua = $&tail_25"
-  echo "tail_{$side}50_ua = $&tail_50"
-  echo "vtg_{$side}25_v = $&vtg_25"
-  echo "vtg_{$side}50_v = $&vtg_50"
+* Both inputs move together from vcmi, and the replica loop should hold the tail within 5 %. Each
+* sweep starts at the operating level and steps outward 5 mV at a time, because a fresh operating
+* point at each level does not converge at every corner.
+save @n.xcopies.xm9.nsg13_lv_nmos[ids] v(xdut.vtg)
+save v(cmfb_hold) v(xdut.vlg) v(close_p) v(inp) v(close_n) v(inn)
+
+* downward
+dc vcm_shift 0 -0.05 -0.005
+let points = length(v(inp))
+if points ne 11
+  echo "error: the input common-mode sweep stopped after $&points of 11 points"
+  quit 1
 end
-let start_error = $error_p
-if $error_m gt $error_p
-  let start_error = $error_m
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+if sweep_error gt 1e-3
+  echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
+  quit 1
 end
-echo "op_agreement_uv = $&start_error"
+let tail = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
+let deviation = 100*(tail/tail[0] - 1)
+let vtg = v(xdut.vtg)
+let tail_0_ua = tail[0]
+echo "tail_0_ua = $&tail_0_ua"
+let vtg_0_v = vtg[0]
+echo "vtg_0_v = $&vtg_0_v"
+let tail_m25_ua = tail[5]
+echo "tail_m25_ua = $&tail_m25_ua"
+let vtg_m25_v = vtg[5]
+echo "vtg_m25_v = $&vtg_m25_v"
+let tail_m25_pct = deviation[5]
+echo "tail_m25_pct = $&tail_m25_pct"
+let tail_m50_ua = tail[10]
+echo "tail_m50_ua = $&tail_m50_ua"
+let vtg_m50_v = vtg[10]
+echo "vtg_m50_v = $&vtg_m50_v"
+let tail_m50_pct = deviation[10]
+echo "tail_m50_pct = $&tail_m50_pct"
+
+* upward
+dc vcm_shift 0 0.05 0.005
+let points = length(v(inp))
+if points ne 11
+  echo "error: the input common-mode sweep stopped after $&points of 11 points"
+  quit 1
+end
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+if sweep_error gt 1e-3
+  echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
+  quit 1
+end
+let tail = 1e6*@n.xcopies.xm9.nsg13_lv_nmos[ids]
+let deviation = 100*(tail/tail[0] - 1)
+let vtg = v(xdut.vtg)
+let tail_p25_ua = tail[5]
+echo "tail_p25_ua = $&tail_p25_ua"
+let vtg_p25_v = vtg[5]
+echo "vtg_p25_v = $&vtg_p25_v"
+let tail_p25_pct = deviation[5]
+echo "tail_p25_pct = $&tail_p25_pct"
+let tail_p50_ua = tail[10]
+echo "tail_p50_ua = $&tail_p50_ua"
+let vtg_p50_v = vtg[10]
+echo "vtg_p50_v = $&vtg_p50_v"
+let tail_p50_pct = deviation[10]
+echo "tail_p50_pct = $&tail_p50_pct"
 .endc
 .end
