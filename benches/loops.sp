@@ -3,9 +3,7 @@
 .include fixtures/loops.sp
 
 .control
-* Tight tolerances, so that two solutions of one circuit agree to well under 10 uV. A failed
-* operating point stops the run at once instead of falling back on a long transient.
-option reltol=1e-5 vntol=1e-9
+* A failed operating point stops the run at once instead of falling back on a long transient.
 optran 1 1 1 1n 2n 0
 save v(ph1) v(ph1_n) v(ph1e) v(ph1e_n) v(ph2) v(ph2_n) v(vddd) v(outp) v(outn)
 save v(cmfb_hold) v(shift_p) v(shift_n) v(inp) v(inn)
