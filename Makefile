@@ -47,7 +47,7 @@ switch:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (writes doc/crossings.md from the runs, failures too)
-crossings: rtl
+crossings: rtl layout
 	python3 -m doc.crossings --jobs 4
 
 clean:

@@ -66,9 +66,79 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - A sense capacitor closed at DC by its own inductor forces outp = outn in the operating point, so an input offset flows as current through the inductors and every offset reading is zero, whatever the mismatch or the trim code.
      - high
      - One inductor on vlg, from a source equal to the output common mode minus (vcm - vbl), closes the common mode only; the differential output is free to show the offset.
-     - The insert bench: an offset of +5 mV and then -5 mV inserted in the fixture's feedback path must be read back within 0.1 mV (rows offset_reading_pos and offset_reading_neg, every corner). At tt it reads 4.9998 and -4.9997 mV (signoff sim, insert bench, schematic).
+     - The insert bench: an offset of +5 mV and then -5 mV inserted in the fixture's feedback path must be read back within 0.01 mV (rows offset_reading_pos and offset_reading_neg, every corner, tightened from 0.1 mV with L7 below).
    * - R12
      - The trim range in millivolts follows I_D/g_m, so a full scale of 12 mV set at typical g_m covers only 11.4 mV in a process with 5 % more g_m/I_D, and no row measured the range: the mismatch seeds only use codes near the centre.
      - medium
      - The trim DAC's reference diode is 12 units, so that the full scale is about 14 mV at the trim condition (1.2 V, 27 C) in the fast process.
      - trim_hold prints the offset added by codes 0 and 63 at the trim condition in each corner's process, and the rows trim_range_low and trim_range_high ask for 12 mV each way in every sample at every corner. The nominal ff sample gives +14.35 and -14.35 mV (signoff sim, trim_hold, ff_hot, schematic).
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists, decks and waveforms, and its sign-off run was repeated in a fresh clone. Each finding below came with the run that showed it. L1 to L4 changed the bias scheme, and the amended set points were reviewed once more (S1 to S3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At ff_hot the outputs ended the amplify phase at 0.506 V, vbl drifted 30 mV in 180 ns under the refresh capacitors, the reset switches carried the OTA's common-mode current in ph1, and start-up ended 21 to 92 mV off 0.6 V at the four outer corners.
+     - high
+     - vbl comes from a replica finger of M7 fed from I_C and the trim reference, and a slow servo (gs_cm_servo) samples the output common mode against vcm at the end of ph2 and trims the replica's current from a reservoir.
+     - SERVO_COVER
+   * - L2
+     - vpc was 10 uA through 22 kOhm of poly, so M1 sat 7 mV into triode at ff_hot (67.5 dB, CMRR 44.3 dB, 0.72 % FS) and at the edge at ss_hot.
+     - high
+     - vpc is the source of a follower over an M1 finger held at the edge of saturation on a tail replica, so it follows V_DSsat of M1. M3/M4 have 16 fingers instead of 8, M9 and M9R are 0.3 um long.
+     - Rows pair_margin and cascode_margin (30 mV or more at mid-swing, every corner, from the ac bench); the swing bench prints both margins at its 1.0 Vpp points. The planted fault vpc_follower_gate must fail pair_margin. Crossings in doc/crossings.md.
+   * - L3
+     - 14 of 40 locked samples missed 55 dB of CMRR, the worst at DC as at 1 MHz.
+     - high
+     - Shown on the worst sample (ff_hot sample 1) by hand: with an ideal tail the common-mode gain stayed at 0.35, and raising M1's drain by 50 and 100 mV cut it to 0.198 and 0.140, so the cause is the pair's g_ds mismatch near the edge of saturation. M1 got 12 mV more margin.
+     - The cmrr row over the 40 locked samples; cmrr_dc printed as a stretch row.
+   * - L4
+     - At ss_cold the tail fell 8.5 % at -25 mV of input common mode while vtg was still 0.89 V: the five-transistor amplifier's output could not rise above its input pair's source, so its gain collapsed there and the replica drain parted from the main pair's.
+     - medium
+     - The replica amplifier is a current-mirror OTA whose output reaches about vdda - 0.1 V, and M9/M9R are shorter.
+     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). EXCURSION_COVER
+   * - L5
+     - Operating points failed at tt sample 4 of trim, 9 of 40 trim_hold runs, loops at ff_hot and insert at ss_cold, all from a guess made at tt.
+     - high
+     - No guess. The reference current is a B source, so ngspice's source stepping ramps the supplies under a steady bias. Offsets are read by continuation along .dc sweeps.
+     - Every static run of the sign-off. The ac bench solves the circuit a second time from a differential output of 100 mV and returns by continuation; row second_operating_point holds the two within 10 uV.
+   * - L6
+     - The README and the pending list gave the gain as 84.0 to 87.7 dB at every corner but ff_hot, where the run gave 76.55 dB at ss_hot.
+     - medium
+     - The README's results table is written by doc/results_table.py from the run's spec/values.csv, and every pending reason quotes its run.
+     - tests/test_results_table.py: a known table, the worst picked in both orders, a missing file, a missing header and garbled lines, which fail.
+   * - L7
+     - With the guess, the static solve read a -5 mV inserted offset as -4.9405 mV.
+     - medium
+     - The insert bench reads each offset as the change along a .dc sweep from the operating point, with reltol 1e-4 and vntol 1e-7.
+     - Rows offset_reading_pos and offset_reading_neg, tightened to 0.01 mV.
+   * - L8
+     - The start-up bench held vcm at 0.6 V while the supplies ramped, and CI stopped when Icarus was missing.
+     - low
+     - vcm ramps with the supplies in the start-up bench. .ci/run installs iverilog from the distribution where it is missing.
+     - The startup row at every corner; the CI run.
+   * - S1
+     - At 105 C no fixed-margin vpc held both M1 and M3 at the bottom of the swing.
+     - high
+     - The tail, M1 and M3 are budgeted together: vpc follows V_DSsat of M1, M3/M4 are twice as wide, and the held input range comes from vtg's ceiling rather than a larger tail V_DS.
+     - The swing bench's margins at the 1.0 Vpp points, the gain and function rows at ss_hot and ff_hot, and the crossings.
+   * - S2
+     - With the CMFB's capacitive division, an open-loop replica with 1.7 mV of sigma on vbl gives 5 to 9 mV of output sigma, so one of eight seeds would likely leave a 10 mV window.
+     - high
+     - The servo measures the real output common mode, so its own offset sets the accuracy.
+     - SERVO_COVER
+   * - S3
+     - The replica follows I_C, but in ph2 the tail falls with the input common mode, which moves the output common mode by 9 to 21 mV.
+     - high
+     - As S2: the servo removes what the tail moves.
+     - SERVO_COVER
