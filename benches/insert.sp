@@ -14,7 +14,7 @@
 * state after a short transient, with the inductive closures still open, as if it were a DC solution.
 optran 1 1 1 1n 2n 0
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -32,7 +32,7 @@ set zero_plot = $curplot
 alterparam insert=5m
 reset
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -43,7 +43,7 @@ echo "insert_pos_readback_mv = $&readback_pos"
 alterparam insert=-5m
 reset
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1

@@ -6,6 +6,11 @@
 
 .control
 op
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
+if closure_error gt 1e-3
+  echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
 set width=400
 print all > oplist.txt
 .endc

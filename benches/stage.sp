@@ -8,6 +8,11 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vhold hold_source 0 0
 
+* The servo's reservoir starts near its settled level at tt. Left to the operating point with the
+* clock stopped, it sits at a rail and takes longer than this record to come back; the start-up
+* bench covers that.
+.ic v(xdut.xanalog.xservo.reservoir)=0.45
+
 * one differential input a conversion, changed in the amplify phase
 * Conversion k opens at 11.72 ns + 62.5 ns k, and its input is sampled at 23.4 ns into it.
 Vin vin 0 pwl(0 0
@@ -32,9 +37,22 @@ meas tran supply_avg avg supply_w from=386.72n to=886.72n
 let power_mw = 1000*supply_avg
 echo "power_mw = $&power_mw"
 
-* settled common mode at the end of the last amplify phase
+* settled common mode at the end of the last amplify phase, 0.2 ns before ph2 falls
 let out_cm = (v(outp) + v(outn))/2
-meas tran out_cm_v find out_cm at=944.5n
-echo "out_cm_v = $&out_cm_v"
+let half = 0.5*vecmax(v(vddd))
+let ph2_end = -1
+meas tran ph2_end when v(ph2)=$&half fall=last
+if ph2_end lt 900n
+  echo "error: the last amplify phase does not end in the record"
+  quit 1
+end
+let probe = ph2_end - 0.2n
+let out_cm_end = -1
+meas tran out_cm_end find out_cm at=$&probe
+if out_cm_end lt 0
+  echo "error: the output common mode at the end of the amplify phase was not measured"
+  quit 1
+end
+echo "out_cm_v = $&out_cm_end"
 .endc
 .end

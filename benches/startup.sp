@@ -12,8 +12,12 @@ Vin vin 0 0
 
 .control
 option method=gear reltol=1e-4
+
+* vcm comes from the ADC's reference buffer, which powers up with the supplies
+alter @vvcm[pwl] = [ 0 0 1u 0.6 ]
+
 save v(outp) v(outn) v(ph2) @n.xdut.xanalog.xcore.xm9.nsg13_lv_nmos[ids]
-tran 50p 2.2u
+tran 50p 2.8u
 let cm = (v(outp) + v(outn))/2
 let tail = @n.xdut.xanalog.xcore.xm9.nsg13_lv_nmos[ids]
 set wr_singlescale

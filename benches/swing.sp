@@ -10,7 +10,7 @@
 * state after a short transient, with the inductive closures still open, as if it were a DC solution.
 optran 1 1 1 1n 2n 0
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -47,7 +47,7 @@ echo "ncg_v = $&ncg_v"
 * converge at ss_cold, and at tt they give the same swing to five digits.
 set wr_singlescale
 dc vlevel 0 1.1 0.01
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if sweep_error gt 1e-3
   echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
@@ -60,7 +60,7 @@ setscale vod
 wrdata swing.txt gain_db cm
 set appendwrite
 dc vlevel -0.01 -1.1 -0.01
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if sweep_error gt 1e-3
   echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1

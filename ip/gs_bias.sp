@@ -1,5 +1,5 @@
 * gs_bias: reference voltages and branch currents from ibias
-.subckt gs_bias vdda vss ibias vpc vpl vbl vcmi ib_bn ib_bp ib_ra ib_rc
+.subckt gs_bias vdda vss ibias vpc vpl vcmi ib_bn ib_bp ib_ra ib_rc
 
 * NMOS reference and sinks, 10 uA each
 XMN0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for r_o, every sink below is one unit
@@ -27,24 +27,5 @@ XCPL vpl vdda cap_cmim w=10u l=10u   ; tracks the supply
 XM1C vcmi vcmi ctail vss sg13_lv_nmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; two M1 fingers at 40 uA, near the density of M1
 XM9C ctail vdda vss vss sg13_lv_nmos w=1.7u l=0.5u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u    ; about 35 mV at 40 uA with the gate at vdda
 XCCM vcmi vss cap_cmim w=30u l=30u   ; holds vcmi against the sampling kicks
-
-* vbl from a replica load held at vpl
-* Both inputs are shifted down by matched followers first, because an NMOS pair at vdda - 80 mV has no headroom for its load.
-XM7B xl vbl vdda vdda sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; one finger of M7
-XMPLR lr pd vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNLRC lr fa lrc vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNLR lrc lr vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; its own low-voltage cascode reference, so it sits at the V_DS of the sink
-XMNL xc lr vss vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u        ; 40 uA, an eighth of a side with the trim current
-XMNLC xl fa xc vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u      ; cascode, so the sink sees about 0.25 V and not 1.1 V
-XMFA vdda xl fa vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMFB vdda vpl fb vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSA fa ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSB fb ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNT bt ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNA da fa bt vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; long, for a systematic offset under 2 mV
-XMNB vbl fb bt vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XMPLA da da vdda vdda sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; weak, so da sits near vbl and the pair sees equal drains
-XMPLB vbl da vdda vdda sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCBL vbl vss cap_cmim w=20u l=20u    ; dominant pole of the vbl loop, and the CMFB refresh reservoir
 
 .ends gs_bias

@@ -1,5 +1,5 @@
 * gs_replica_amp: holds the replica drain at vpc by driving the tail gates
-.subckt gs_replica_amp vdda vss rep vpc vtg ib ibc itrim
+.subckt gs_replica_amp vdda vss rep vpc vtg ib ibc itrim ic_quarter
 
 * reference and cascode bias, 10 uA each
 XMPA ib ib vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; unit of every mirror below
@@ -8,6 +8,10 @@ XMPK ibc ibc vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * I_C into the replica, 150 uA
 XMPO c ib vdda vdda sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u   ; sixteen units, one more than 150/10 for its lower V_SD
 XMPOC rep ibc c vdda sg13_lv_pmos w=32u l=0.5u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u  ; cascode keeps I_C flat against rep
+
+* I_C/4 for the vbl replica, 37.5 uA
+XMPQ q ib vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u   ; four of XMPO's sixteen units
+XMPQC ic_quarter ibc q vdda sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * trim reference, 15 uA
 XMPT t ib vdda vdda sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; I_C/10, so the trim follows the tail

@@ -1,4 +1,4 @@
-"""Start-up time of the clocked stage after a supply ramp that begins at t = 0."""
+"""Start-up time of the clocked stage after a supply ramp that begins at t = 0, and the servo's decay ratio."""
 
 import argparse
 import math
@@ -15,6 +15,8 @@ TAIL_WINDOW_PCT = 5.0
 HOLD = 4
 SAMPLES_MIN = 6
 CLOCK_SWING_MIN = 0.3
+RATIO_LOW_MV = 3.0
+RATIO_HIGH_MV = 30.0
 
 
 def samples(time, cm, tail, ph2):
@@ -54,6 +56,28 @@ def startup(instants, cm, tail, target_cm=TARGET_CM, cm_window=CM_WINDOW_MV * 1e
     return float(instants[first]), float(cm[-1]), final
 
 
+def servo_ratio(cm, low=RATIO_LOW_MV * 1e-3, high=RATIO_HIGH_MV * 1e-3):
+    """Return (worst ratio, pairs) of the common-mode error from one sample to the next.
+
+    The error is taken against the last sample. Only the final approach counts: the pairs
+    after the last sample whose error exceeds `high`, whose first error is at least `low`.
+    A sign change is an overshoot, and then the most negative ratio is returned; otherwise
+    the largest, which is the slowest decay.
+    """
+    if not 0 < low < high:
+        raise MeasureError(f"ratio window {low * 1e3:g} to {high * 1e3:g} mV is empty")
+    error = np.asarray(cm, dtype=float) - float(cm[-1])
+    above = np.flatnonzero(np.abs(error) > high)
+    first = above[-1] + 1 if above.size else 0
+    ratios = [error[k + 1] / error[k] for k in range(first, len(error) - 1) if abs(error[k]) >= low]
+    if not ratios:
+        raise MeasureError(f"no sample of the final approach has an error of {low * 1e3:g} to {high * 1e3:g} mV, "
+                           "so the servo ratio is not measured")
+    ratios = np.array(ratios)
+    worst = float(np.min(ratios)) if np.any(ratios < 0) else float(np.max(ratios))
+    return worst, len(ratios)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.startup", description=__doc__)
     parser.add_argument("path", help="wrdata file with cm, tail and ph2, relative to $SIGNOFF_DIR when set")
@@ -65,6 +89,10 @@ def main(argv=None):
                         help=f"allowed tail current error in %% of the final value (default {TAIL_WINDOW_PCT:g})")
     parser.add_argument("--hold", type=int, default=HOLD,
                         help=f"final samples that must be inside the windows (default {HOLD})")
+    parser.add_argument("--ratio-low-mv", type=float, default=RATIO_LOW_MV,
+                        help=f"smallest error that enters the servo ratio, in mV (default {RATIO_LOW_MV:g})")
+    parser.add_argument("--ratio-high-mv", type=float, default=RATIO_HIGH_MV,
+                        help=f"the final approach starts below this error, in mV (default {RATIO_HIGH_MV:g})")
     args = parser.parse_args(argv)
     # option checks
     if not math.isfinite(args.target_cm):
@@ -74,12 +102,16 @@ def main(argv=None):
             parser.error(f"{option} must be a positive finite number")
     if args.hold < 1:
         parser.error("--hold must be at least 1")
+    if not (math.isfinite(args.ratio_low_mv) and math.isfinite(args.ratio_high_mv)
+            and 0 < args.ratio_low_mv < args.ratio_high_mv):
+        parser.error("--ratio-low-mv and --ratio-high-mv must be finite with 0 < low < high")
 
     try:
         time, (cm, tail, ph2) = read_wrdata(resolve(args.path), 3)
         instants, cm_samples, tail_samples = samples(time, cm, tail, ph2)
         start, final_cm, final_tail = startup(instants, cm_samples, tail_samples, args.target_cm,
                                               args.cm_window_mv * 1e-3, args.tail_window_pct / 100, args.hold)
+        ratio, pairs = servo_ratio(cm_samples, args.ratio_low_mv * 1e-3, args.ratio_high_mv * 1e-3)
     except MeasureError as error:
         return fail("measure.startup", error)
 
@@ -87,6 +119,8 @@ def main(argv=None):
     print(f"final_cm_v = {final_cm:.6f}")
     print(f"final_tail_ua = {final_tail * 1e6:.6g}")
     print(f"samples = {len(instants)}")
+    print(f"servo_ratio = {ratio:.6f}")
+    print(f"servo_pairs = {pairs}")
     return 0
 
 

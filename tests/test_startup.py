@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.startup import samples, startup
+from measure.startup import samples, servo_ratio, startup
 from tests.helpers import run_measure, write_wrdata
 
 NS = 1e-9
@@ -133,13 +133,76 @@ def test_six_samples_are_enough():
     assert start == pytest.approx(59.3 * NS, abs=1e-15)
 
 
+# servo ratio
+
+def geometric(first_mv, ratio, count, final=0.6):
+    return final + first_mv * 1e-3 * ratio ** np.arange(count)
+
+
+def test_geometric_decay_gives_its_ratio():
+    # 40 mV falling by half: 20, 10, 5 and 2.5 mV, so three pairs start at or above 3 mV
+    ratio, pairs = servo_ratio(geometric(40, 0.5, 30))
+    assert ratio == pytest.approx(0.5, abs=1e-6)
+    assert pairs == 3
+
+
+def test_decay_from_below_gives_the_same_ratio():
+    ratio, _ = servo_ratio(geometric(-25, 0.8, 60))
+    assert ratio == pytest.approx(0.8, abs=1e-6)
+
+
+def test_ringing_gives_a_negative_ratio():
+    ratio, _ = servo_ratio(geometric(25, -0.6, 40))
+    assert ratio == pytest.approx(-0.6, abs=1e-6)
+
+
+def test_one_overshoot_outweighs_a_slower_decay():
+    # 20 mV decaying by 0.9 to under 10 mV, then one step across zero
+    error_mv = list(20 * 0.9 ** np.arange(8)) + [-4.0, -2.0, -1.0, -0.5, 0.0]
+    ratio, _ = servo_ratio(0.6 + np.array(error_mv) * 1e-3)
+    assert ratio == pytest.approx(-4.0 / (20 * 0.9 ** 7), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.8), (0.8, 0.5)])
+def test_slowest_decay_is_taken_in_either_order(order):
+    first, second = order
+    head = 28 * first ** np.arange(3)
+    tail = head[-1] * second * second ** np.arange(80)
+    ratio, _ = servo_ratio(0.6 + np.concatenate((head, tail)) * 1e-3)
+    assert ratio == pytest.approx(0.8, abs=1e-6)
+
+
+def test_ramp_through_the_window_is_left_out():
+    # the ramp passes -25 mV and overshoots to +40 mV before the decay
+    ramp = [0.0, 0.2, 0.4, 0.575, 0.64]
+    ratio, pairs = servo_ratio(np.concatenate((ramp, geometric(20, 0.5, 30))))
+    assert ratio == pytest.approx(0.5, abs=1e-6)
+    assert pairs == 3
+
+
+def test_exponential_common_mode_gives_the_period_ratio(tmp_path):
+    done, figures = run_cli(exponential_file(tmp_path / "startup.txt", 0.15 * US, 0.15 * US))
+    assert done.returncode == 0, done.stderr
+    assert figures["servo_ratio"] == pytest.approx(math.exp(-PERIOD / (0.15 * US)), abs=1e-3)
+
+
+def test_flat_common_mode_has_no_ratio():
+    with pytest.raises(MeasureError, match="servo ratio is not measured"):
+        servo_ratio(np.full(40, 0.6))
+
+
+def test_empty_ratio_window_fails():
+    with pytest.raises(MeasureError, match="empty"):
+        servo_ratio(geometric(40, 0.5, 30), low=30e-3, high=3e-3)
+
+
 # the command line
 
 def test_cli_reads_relative_to_signoff_dir(tmp_path):
     exponential_file(tmp_path / "startup.txt", 0.3 * US, 0.15 * US)
     done, figures = run_cli("startup.txt", env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
-    assert list(figures) == ["startup_us", "final_cm_v", "final_tail_ua", "samples"]
+    assert list(figures) == ["startup_us", "final_cm_v", "final_tail_ua", "samples", "servo_ratio", "servo_pairs"]
 
 
 def test_both_layouts_give_the_same_answer(tmp_path):
@@ -149,7 +212,8 @@ def test_both_layouts_give_the_same_answer(tmp_path):
 
 
 @pytest.mark.parametrize("option, value", [("--hold", "0"), ("--cm-window-mv", "0"), ("--tail-window-pct", "-5"),
-                                           ("--target-cm", "nan")])
+                                           ("--target-cm", "nan"), ("--ratio-low-mv", "40"),
+                                           ("--ratio-high-mv", "inf")])
 def test_bad_option_is_refused(tmp_path, option, value):
     done, figures = run_cli(tmp_path / "unused.txt", option, value)
     assert done.returncode != 0

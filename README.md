@@ -28,7 +28,8 @@ mode moves.
   vtg ────────────── M9 (linear)                     M9R (linear, same vtg)
 
   gs_replica_amp: I_C into rep; its amplifier compares rep with vpc and drives vtg
-  gs_bias: ibias (10 uA) -> vpc, vpl, vbl, vcmi and every branch current
+  gs_bias: ibias (10 uA) -> vpc, vpl, vcmi and every branch current
+  gs_cm_servo: vbl from a replica load, trimmed by a servo on the sampled output common mode
   clk, rst_n -> gs_phases (SystemVerilog) -> gs_clock_drivers -> ph1, ph1e, ph2 and complements
 ```
 
