@@ -18,7 +18,7 @@ optran 1 1 1 1n 2n 0
 * ngspice's own solve from nothing: the direct iteration, gmin stepping, then source stepping, which
 * ramps the supplies under the steady reference current.
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -60,7 +60,7 @@ echo "supply_ua = $&supply_ua"
 let outp_op = v(outp)
 let outn_op = v(outn)
 dc vlevel 0.1 0 -0.02
-let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if closure_error gt 1e-3
   echo "error: a point of the return sweep is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -98,7 +98,7 @@ if points ne 11
   echo "error: the input common-mode sweep stopped after $&points of 11 points"
   quit 1
 end
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if sweep_error gt 1e-3
   echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
@@ -130,7 +130,7 @@ if points ne 11
   echo "error: the input common-mode sweep stopped after $&points of 11 points"
   quit 1
 end
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if sweep_error gt 1e-3
   echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1

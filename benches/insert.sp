@@ -19,7 +19,7 @@ optran 1 1 1 1n 2n 0
 * starts from ngspice's own operating point at the nominal state, by gmin and source stepping from
 * nothing, and each reading is the change along the sweep, by continuation.
 dc vinsert 0 5m 1m
-let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if closure_error gt 1e-3
   echo "error: a point of the insert sweep is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -29,7 +29,7 @@ let last = length(readback) - 1
 let readback_pos = readback[last]
 echo "insert_pos_readback_mv = $&readback_pos"
 dc vinsert 0 -5m -1m
-let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if closure_error gt 1e-3
   echo "error: a point of the insert sweep is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1

@@ -17,7 +17,7 @@ optran 1 1 1 1n 2n 0
 * ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
 * under the steady reference current.
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn))
+let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -59,7 +59,7 @@ save @n.xcopies.xm2.nsg13_lv_nmos[vds] @n.xcopies.xm2.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm3.nsg13_lv_nmos[vds] @n.xcopies.xm3.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm4.nsg13_lv_nmos[vds] @n.xcopies.xm4.nsg13_lv_nmos[vdss]
 dc vlevel 0 1.1 0.01
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if sweep_error gt 1e-3
   echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
@@ -84,7 +84,7 @@ echo "xm2_margin_low_mv = $&m2"
 echo "xm4_margin_low_mv = $&m4"
 set appendwrite
 dc vlevel -0.01 -1.1 -0.01
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)))
+let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
 if sweep_error gt 1e-3
   echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
