@@ -89,7 +89,7 @@ echo "pm_deg = $&pm_deg"
 * sweep starts at the operating level and steps outward 5 mV at a time, because a fresh operating
 * point at each level does not converge at every corner.
 save @n.xcopies.xm9.nsg13_lv_nmos[ids] v(xdut.vtg)
-save v(cmfb_hold) v(xdut.vlg) v(close_p) v(inp) v(close_n) v(inn)
+save v(cmfb_hold) v(xdut.vlg) v(close_p) v(inp) v(close_n) v(inn) v(servo_hold) v(xdut.xservo.reservoir)
 
 * downward
 dc vcm_shift 0 -0.05 -0.005

@@ -27,7 +27,7 @@ Vin vin 0 pwl(0 0
 
 .control
 option method=gear reltol=1e-4
-save v(vin) v(outp) v(outn) v(ph1e) v(ph2) v(vdda) v(vddd) i(vdda) i(vddd)
+save v(vin) v(outp) v(outn) v(ph1e) v(ph2) v(vdda) v(vddd) i(vdda) i(vddd) v(inp) v(inn) v(vcmi)
 tran 20p 950n 300n
 let vod = v(outp) - v(outn)
 set wr_singlescale
@@ -54,5 +54,18 @@ if out_cm_end lt 0
   quit 1
 end
 echo "out_cm_v = $&out_cm_end"
+
+* input common-mode excursion in the amplify phase
+* The summing nodes' common mode against vcmi, over the amplify phases of the measured cycles. The
+* replica loop must hold the tail over twice this.
+let in_ph2 = v(ph2) gt half
+let excursion = 1000*abs((v(inp) + v(inn))/2 - v(vcmi))*in_ph2
+let sum_cm_excursion_mv = -1
+meas tran sum_cm_excursion_mv max excursion from=386.72n to=886.72n
+if sum_cm_excursion_mv le 0
+  echo "error: the summing nodes' excursion in the amplify phase was not measured"
+  quit 1
+end
+echo "sum_cm_excursion_mv = $&sum_cm_excursion_mv"
 .endc
 .end

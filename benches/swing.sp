@@ -53,7 +53,7 @@ echo "ncg_v = $&ncg_v"
 * Default tolerances: tightened ones (reltol 1e-5, vntol 1e-9) made the sweep's first point fail to
 * converge at ss_cold, and at tt they give the same swing to five digits.
 set wr_singlescale
-save v(outp) v(outn) v(inp) v(inn) v(cmfb_hold) v(xdut.vlg) v(close_p) v(close_n)
+save v(outp) v(outn) v(inp) v(inn) v(cmfb_hold) v(xdut.vlg) v(close_p) v(close_n) v(servo_hold) v(xdut.xservo.reservoir)
 save @n.xcopies.xm1.nsg13_lv_nmos[vds] @n.xcopies.xm1.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm2.nsg13_lv_nmos[vds] @n.xcopies.xm2.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm3.nsg13_lv_nmos[vds] @n.xcopies.xm3.nsg13_lv_nmos[vdss]
