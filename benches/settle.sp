@@ -18,7 +18,9 @@ Vhold hold_source 0 pwl(0 0 544n 0 544.05n {vddd})
 .control
 option method=gear reltol=1e-4
 save v(outp) v(outn) v(ph2)
-tran 20p 770n 480n
+* The time step is left to the error control up to 100 ps, a fifth of the stage bench's, because
+* the settling time is read at a band crossing.
+tran 20p 770n 480n 100p
 let vod = v(outp) - v(outn)
 set wr_singlescale
 wrdata settle.txt vod v(ph2)

@@ -28,7 +28,9 @@ Vin vin 0 pwl(0 0
 .control
 option method=gear reltol=1e-4
 save v(vin) v(outp) v(outn) v(ph1e) v(ph2) v(vdda) v(vddd) i(vdda) i(vddd) v(inp) v(inn) v(vcmi)
-tran 20p 950n 300n
+* The time step is left to the error control up to 250 ps, instead of the print step's 20 ps.
+* At tt that gave the same figures (error 0.037686 against 0.037695 % FS) in 60 % of the time.
+tran 20p 950n 300n 250p
 let vod = v(outp) - v(outn)
 set wr_singlescale
 wrdata stage.txt v(vin) vod v(ph1e) v(ph2)

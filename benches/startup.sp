@@ -22,7 +22,8 @@ option method=gear reltol=1e-4
 alter @vvcm[pwl] = [ 0 0 1u 0.6 ]
 
 save v(outp) v(outn) v(ph2) @n.xcopies.xm9.nsg13_lv_nmos[ids]
-tran 50p 2.8u
+* The time step is left to the error control up to 250 ps, as in the stage bench.
+tran 50p 2.8u 0 250p
 let cm = (v(outp) + v(outn))/2
 let tail = @n.xcopies.xm9.nsg13_lv_nmos[ids]
 set wr_singlescale
