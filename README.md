@@ -27,70 +27,29 @@ mode moves.
                           tail                       M1R/M2R on inp/inn, drains at rep
   vtg ────────────── M9 (linear)                     M9R (linear, same vtg)
 
-  gs_replica_amp: I_C into rep; its amplifier compares rep with vpc and drives vtg
-  gs_bias: ibias (10 uA) -> vpc, vpl, vcmi and every branch current
-  gs_cm_servo: vbl from a replica load, trimmed by a servo on the sampled output common mode
+  gs_replica_amp: I_C into rep; a current-mirror OTA compares rep with vpc and drives vtg
+  gs_bias: ibias (10 uA) -> vpl, vcmi, the branch currents, and vpc from an M1 finger held at
+           the edge of saturation on a tail replica
+  gs_cm_servo: vbl from a replica finger of M7 fed from I_C and the trim reference, trimmed by a
+           servo that samples the output common mode at the end of ph2
   clk, rst_n -> gs_phases (SystemVerilog) -> gs_clock_drivers -> ph1, ph1e, ph2 and complements
 ```
 
+The core (gs_core) is drawn by layout/gs_core.py with the kit's PCells: the input pair, the tail
+and the replica pair and tail in a common-centroid cross-quad with dummies at the row ends, the
+cascodes and loads beside them. Every bench simulates its extraction (capacitance only), with the
+other blocks as schematics.
+
+![gs_core as drawn by layout/gs_core.py](doc/gs_core.png)
+
 ## Results
 
-Every figure below comes from the transistor-level schematics (no layout is drawn yet), in the
-sign-off run `signoff run signoff/gonfalon_swing.toml` of 2026-12-24 at commit 7f479e7, and the
-CI run at commit 59aa57e gave the same figures. Where a row binds at its worst corner or sample, the table gives that worst figure.
+RESULTS_TEXT
 
-| row of the specification | limit | result | where | state |
-|---|---|---|---|---|
-| DC differential gain | at least 75 dB | 84.0 to 87.7 dB; 67.5 dB at ff_hot | ff_hot | open |
-| unity-gain frequency with the stage load | at least 200 MHz | 277.8 MHz | ss_hot | met |
-| phase margin with the stage load | at least 60 deg | 86.3 deg | ff_cold | met |
-| differential swing, gain at or above 60 dB | at least 1.0 Vpp | 1.194 Vpp | ss_cold | met |
-| 0.1 % settling, -0.125 to +0.125 V step | at most 25 ns | 19.47 ns | ss_hot | met |
-| stage transfer error at tt | at most 0.1 % FS | 0.0060 % FS | tt | met |
-| stage transfer error, every corner | at most 0.2 % FS | 0.72 % FS | ff_hot | open |
-| power | at most 4.5 mW | 1.46 mW | tt | met |
-| CMRR at 1 MHz, 8 mismatch samples a corner | at least 55 dB | 44.3 dB | ff_hot sample 5 | open |
-| offset after trim, 8 samples | within 0.4 mV | -0.31 to +0.30 mV (7 of 8; sample 4 does not converge) | tt | open |
-| offset with the trim held, every corner | within 2.0 mV | -1.87 to +2.12 mV (31 of 40 converge) | ff_hot sample 8 | open |
-| offset before trim, reported | within 12 mV | -5.20 to +3.42 mV (7 of 8) | tt | stretch |
-| trim range at 1.2 V and 27 C, each way | at least 12 mV | 13.7 mV or more (31 of 40) | ss_cold | open |
-| phase margins of the CMFB, boost and replica loops | at least 45 deg | 59.9 deg (boost_p, differential) | ff_cold | open at ff_hot |
-| start-up | at most 5 us | 1.48 us at tt | tt | open at the other corners |
-| reading of a +5 mV and a -5 mV inserted offset | within 0.1 mV | +4.998 to +5.006, -4.940 to -4.999 mV | tt | open at ss_cold |
+<!-- results table: begin -->
+<!-- results table: end -->
 
-The sign-off run ends with the rows above that are marked open, and the model, logic and flow rows,
-on the pending list (signoff/pending), each with its figure or its reason. The stage bench at tt
-settles to an output common mode of 0.595 V, against 0.597 V in the static operating point.
-
-The replica loop holds the tail against the input common mode. The ac bench moves both inputs
-from their operating level and prints the tail current:
-
-| input common mode | -50 mV | -25 mV | 0 | +25 mV | +50 mV |
-|---|---|---|---|---|---|
-| tail current at tt | 437 uA | 563 uA | 592 uA | 594 uA | 595 uA |
-
-Above the operating level the tail moves by 0.6 % over 50 mV. Below it the tail runs out of
-V_DS, and vtg rises to 1.12 V at -50 mV, close to the rail, so the held range is about -25 to +50 mV. The
-same figures at the other corners are in the ac bench's log.
-
-CPU time of each bench in the CI run (`bash .ci/run` in a fresh clone with an empty HOME, on the
-same sources and with the same figures), one ngspice thread per run, read from the run folders'
-file times with 8 runs at a time on 8 cores:
-
-| bench | runs | seconds in all | longest run |
-|---|---|---|---|
-| ac | 5 | 29 | 24 |
-| swing | 1 | 11 | 11 |
-| cmrr | 40 | 173 | 23 |
-| insert | 5 | 67 | 58 |
-| trim | 8 | 226 | 62 |
-| trim_hold | 40 | 1375 | 86 |
-| loops | 5 | 797 | 632 (ff_hot, not converging) |
-| settle | 5 | 1284 | 284 |
-| stage | 5 | 1593 | 344 |
-| startup | 5 | 2419 | 522 |
-
-The whole CI run took 20 min 42 s (133 CPU minutes) and ended SIGNOFF OPEN.
+RESULTS_AFTER
 
 ## Setting up
 
@@ -110,8 +69,12 @@ The tests (pytest of the product code, then the sign-off of every configuration 
     python3 -m pip install numpy pytest && make test
 
 `make layout` draws the core into build/gds/gs_core.gds, and `make picture` renders it into
-doc/gs_core.png. `make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot, and `make nodeset`
-rewrites the initial guess of the static benches from the operating point at tt.
+doc/gs_core.png. `make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot.
+`make crossings` runs the shortest bench of each block at the crossings of the specification's
+ranges (slow process at -20 C with fast passives, fast process at 1.08 V and 105 C with fast and
+with slow passives), outside CI, and writes doc/crossings.md from the runs, failures included.
+After a sign-off run, `python3 -m doc.results_table build/signoff/gonfalon_swing/spec/values.csv
+--run "..." --readme README.md` rewrites the table of the Results section from that run's figures.
 
 ## Layout of the repository
 
@@ -123,4 +86,5 @@ rewrites the initial guess of the static benches from the operating point at tt.
 | benches/ | ngspice decks, and in fixtures/ the stage, the static and clocked testbenches |
 | measure/, trim/ | post-processing of the benches, and the production trim procedure |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, and notes on each design failure met so far |
+| doc/ | the design review table, the crossings record, the scripts that write both tables, and notes on each design failure met so far |
+| tests/ | pytest of the measurements, the trim procedure and the table scripts; planted faults in tests/faults/ |
