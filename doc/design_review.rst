@@ -72,3 +72,18 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - medium
      - The trim DAC's reference diode is 12 units, so that the full scale is about 14 mV at the trim condition (1.2 V, 27 C) in the fast process.
      - trim_hold prints the offset added by codes 0 and 63 at the trim condition in each corner's process, and the rows trim_range_low and trim_range_high ask for 12 mV each way in every sample at every corner. The nominal ff sample gives +14.35 and -14.35 mV (signoff sim, trim_hold, ff_hot, schematic).
+   * - L1
+     - At ff_hot the output common mode ended the amplify phase at 0.506 V, the reset switches carried the common-mode current in ph1, vbl drifted by 30 mV as the refresh capacitors pulled it, and start-up ended 21 to 92 mV from 0.6 V at the outer corners.
+     - high
+     - vbl comes from gs_cm_servo: a replica finger of M7, diode-connected through two fingers of M5 on the core's pcg and fed from I_C/4 and four trim units, plus a correction current that a servo on the sampled output common mode sets. The old replica's amplifier could not pull vbl below about 0.52 V at ff_hot, where the loads need 0.47 V.
+     - The rows output_cm (stage bench, within 10 mV of 0.6 V, every corner), startup and startup_servo_ratio, and the static and clocked common-mode goals at every corner. The static operating point gives 0.600 V at all five corners.
+   * - S2
+     - vlg moves by only k = 0.35 to 0.42 of the output in ph2, so an open-loop replica with 1.7 mV of sigma on vbl gives 5 to 9 mV of output sigma.
+     - high
+     - The servo samples (outp + outn)/2 against vcm at the end of ph2 on 100 fF capacitors, holds the sample through the next cycle and integrates it on a 3 pF reservoir, so its own input pair (8 um2 each) sets the accuracy.
+     - The startup and output_cm rows at every corner. No mismatch run of the end-of-ph2 common mode has been made yet.
+   * - S3
+     - The tail falls by 5 to 11 % with the input common mode in ph2, which moves vlg* by 3 to 7 mV and the output common mode by 9 to 21 mV.
+     - high
+     - The servo measures the real output common mode at the end of ph2, so it removes this error with the others.
+     - As S2.
