@@ -33,6 +33,8 @@ let out_cm = (v(outp) + v(outn))/2
 let out_diff = 1000*(v(outp) - v(outn))
 echo "out_cm_v = $&out_cm"
 echo "out_diff_mv = $&out_diff"
+let reservoir_v = v(xdut.xservo.reservoir)
+echo "servo_reservoir_v = $&reservoir_v"
 
 * headroom of the core
 * V_DS - V_DSsat of M1 to M6, both halves
