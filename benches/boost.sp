@@ -18,10 +18,10 @@ Vpc vpc 0 0.2
 
 * upper half of the core with gs_boost_n
 .subckt rig_n vdda vss vpl amp_vdda pcs_p pcs_n sense_p sense_n pcg_p pcg_n drive_p drive_n outp outn
-XM7 pcs_p vlg_left vdda vdda sg13_lv_pmos w=48u l=0.5u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   ; provisional gs_core load
-XM8 pcs_n vlg_right vdda vdda sg13_lv_pmos w=48u l=0.5u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   ; provisional gs_core load
-XM5 outn pcg_p pcs_p vdda sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; provisional gs_core cascode
-XM6 outp pcg_n pcs_n vdda sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; provisional gs_core cascode
+XM7 pcs_p vlg_left vdda vdda sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   ; as in gs_core
+XM8 pcs_n vlg_right vdda vdda sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   ; as in gs_core
+XM5 outn pcg_p pcs_p vdda sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; as in gs_core
+XM6 outp pcg_n pcs_n vdda sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; as in gs_core
 Xamp amp_vdda vss sense_p sense_n vpl drive_p drive_n ib gs_boost_n
 Iib ib vss 10u
 
@@ -32,8 +32,7 @@ Cload_right outp vss 1.6p
 
 * The outputs are held at 0.6 V through 1 TH, which is open from 10 Hz up, and each load gate is
 * servoed at DC until its hold carries no current, so that the branch runs at exactly 300 uA.
-* The servo may take vlg below ground, because the provisional M7 cannot pass 300 uA at 80 mV
-* when hot. rig_n_vlg is printed so that this shows.
+* The servo may take vlg below ground if M7 cannot pass 300 uA at 80 mV, so rig_n_vlg is printed.
 Lhold_left outn hold_left 1T
 Vhold_left hold_left vss 0.6
 Lhold_right outp hold_right 1T
