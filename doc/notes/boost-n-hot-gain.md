@@ -18,4 +18,4 @@ The block bench (benches/boost.sp) now uses the M5 and M7 of gs_core. The runs b
 | ff_cold | 87.5 dB | 90.2 dB | 61.5 dB | 255 MHz | 57.1 deg | 64.8 deg |
 | ff_hot | 68.4 dB | 82.0 dB | 56.9 dB | 182 MHz | 77.6 deg | 78.7 deg |
 
-The loops bench now converges at ff_hot. The swing at ss_cold rose from 1.196 to 1.385 Vpp, because gs_boost_n keeps its gain near the top of the swing. The boost UGF at ss_hot and ff_hot is still below the 0.2 GHz of the architecture's budget, as it was before the change (179 and 176 MHz in the same rig), because M5's gate is the load. The gain row at every corner and the boost_n rows of the loops bench cover this case.
+The loops bench now converges at ff_hot. The swing at ss_cold rose from 1.196 to 1.385 Vpp, because gs_boost_n keeps its gain near the top of the swing. Settling at ss_hot went from 20.0 to 21.8 ns against the 25 ns limit, and the other corners of the settle bench were not rerun. The boost UGF at ss_hot and ff_hot is still below the 0.2 GHz of the architecture's budget, as it was before the change (179 and 176 MHz in the same rig), because M5's gate is the load. The gain row at every corner and the boost_n rows of the loops bench cover this case.
