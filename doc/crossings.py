@@ -62,9 +62,9 @@ def run(copy, bench, corner, out=OUT):
     return folder, done
 
 
-def table_lines(copy, results):
+def table_lines(copy, results, root=None):
     """One line a row that a run judged, and one for each run that gave no value."""
-    rows = {row["name"]: row for row in read_rows(copy)}
+    rows = {row["name"]: row for row in read_rows(copy, root)}
     lines = ["| bench | crossing | row | figure | limit | state | run folder |", "|---|---|---|---|---|---|---|"]
     for bench, corner, folder in results:
         values_path = folder / "spec" / "values.csv"
@@ -72,7 +72,7 @@ def table_lines(copy, results):
         judged = False
         for name, entries in values.items():
             row = rows[name]
-            if not row["figure"].startswith(bench + "."):
+            if not row["figure"].startswith(bench + ".") or corner not in row.get("corners", [corner]):
                 continue
             for where, value, netlist in entries:
                 judged = True
@@ -89,7 +89,11 @@ def table_lines(copy, results):
                 lines.append(f"| {bench} | {where} | {name} | {value:.4g} {row.get('unit', '')} | {limit} "
                              f"| {state} ({netlist}) | {folder.as_posix()} |")
         if not judged:
-            lines.append(f"| {bench} | {corner} | every row | no value | | failed, see the log | "
+            log = folder.parent / f"{folder.name}.log"
+            said = [line for line in (log.read_text().splitlines() if log.exists() else [])
+                    if line.startswith(f"{bench} {corner}:")]
+            reason = said[0].split(":", 1)[1].strip()[:140].replace("|", "/") if said else "no log"
+            lines.append(f"| {bench} | {corner} | every row | no value | | failed: {reason} | "
                          f"{folder.as_posix()} |")
     return lines
 
@@ -99,12 +103,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once, one core each")
     parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--write", default="doc/crossings.md", help="the markdown file to rewrite")
+    parser.add_argument("--no-run", action="store_true", help="write the table from the runs already in build/crossings")
     args = parser.parse_args(argv)
     try:
         copy = write_configs()
         jobs = [(bench, corner) for bench in args.benches for corner in CROSSINGS]
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            done = list(pool.map(lambda job: (job[0], job[1], run(copy, *job)[0]), jobs))
+        if args.no_run:
+            done = [(bench, corner, OUT / f"{bench}_{corner}") for bench, corner in jobs]
+        else:
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                done = list(pool.map(lambda job: (job[0], job[1], run(copy, *job)[0]), jobs))
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True).stdout.strip() or "unknown"
         lines = table_lines(copy, done)

@@ -91,7 +91,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - At ff_hot the outputs ended the amplify phase at 0.506 V, vbl drifted 30 mV in 180 ns under the refresh capacitors, the reset switches carried the OTA's common-mode current in ph1, and start-up ended 21 to 92 mV off 0.6 V at the four outer corners.
      - high
      - vbl comes from a replica finger of M7 fed from I_C and the trim reference, and a slow servo (gs_cm_servo) samples the output common mode against vcm at the end of ph2 and trims the replica's current from a reservoir.
-     - SERVO_COVER
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings.
    * - L2
      - vpc was 10 uA through 22 kOhm of poly, so M1 sat 7 mV into triode at ff_hot (67.5 dB, CMRR 44.3 dB, 0.72 % FS) and at the edge at ss_hot.
      - high
@@ -106,7 +106,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - At ss_cold the tail fell 8.5 % at -25 mV of input common mode while vtg was still 0.89 V: the five-transistor amplifier's output could not rise above its input pair's source, so its gain collapsed there and the replica drain parted from the main pair's.
      - medium
      - The replica amplifier is a current-mirror OTA whose output reaches about vdda - 0.1 V, and M9/M9R are shorter.
-     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). EXCURSION_COVER
+     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). The stage bench prints the summing nodes' common-mode excursion in ph2, and the row input_cm_excursion holds it within 12.5 mV, so that twice it lies inside the 25 mV that the tail is shown to hold.
    * - L5
      - Operating points failed at tt sample 4 of trim, 9 of 40 trim_hold runs, loops at ff_hot and insert at ss_cold, all from a guess made at tt.
      - high
@@ -136,9 +136,9 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - With the CMFB's capacitive division, an open-loop replica with 1.7 mV of sigma on vbl gives 5 to 9 mV of output sigma, so one of eight seeds would likely leave a 10 mV window.
      - high
      - The servo measures the real output common mode, so its own offset sets the accuracy.
-     - SERVO_COVER
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings.
    * - S3
      - The replica follows I_C, but in ph2 the tail falls with the input common mode, which moves the output common mode by 9 to 21 mV.
      - high
      - As S2: the servo removes what the tail moves.
-     - SERVO_COVER
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings.

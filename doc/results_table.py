@@ -14,9 +14,11 @@ class TableError(Exception):
     pass
 
 
-def read_rows(config_path):
-    """Every [[spec]] row of a configuration and its includes, in file order."""
+def read_rows(config_path, root=None):
+    """Every [[spec]] row of a configuration and its includes, in file order. Includes are relative
+    to the project's root, the working folder unless root is given."""
     config_path = Path(config_path)
+    root = Path.cwd() if root is None else Path(root)
     try:
         config = tomllib.loads(config_path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -24,8 +26,7 @@ def read_rows(config_path):
     rows = []
     include = config.get("include")
     if include:
-        root = config_path.resolve().parents[1]
-        rows += read_rows(root / include)
+        rows += read_rows(root / include, root)
     rows += config.get("spec", [])
     return rows
 
@@ -103,8 +104,8 @@ def describe(row, entries):
             figure, where, ", ".join(netlists), state]
 
 
-def table(config_path, values_path, run):
-    rows = read_rows(config_path)
+def table(config_path, values_path, run, root=None):
+    rows = read_rows(config_path, root)
     values = read_values(values_path)
     known = {row["name"] for row in rows}
     stray = sorted(set(values) - known)
@@ -137,9 +138,10 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/gonfalon_swing.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, as the README names it")
     parser.add_argument("--readme", help="rewrite the results block of this file instead of printing")
+    parser.add_argument("--root", default=".", help="the project's root, which includes are relative to")
     args = parser.parse_args(argv)
     try:
-        block = table(args.config, args.values, args.run)
+        block = table(args.config, args.values, args.run, args.root)
         if args.readme:
             path = Path(args.readme)
             path.write_text(replace_block(path.read_text(), block))

@@ -39,7 +39,8 @@ def test_table_marks_met_missed_and_failed(tmp_path):
         "settling,ff_low_hot_fastpass,20.0,ns,schematic\n")
     lines = table_lines(CASES / "config.toml", [("ac", "ff_low_hot_fastpass", folder),
                                                 ("settle", "ff_low_hot_fastpass", folder),
-                                                ("swing", "ss_cold_fastpass", tmp_path / "missing")])
+                                                ("swing", "ss_cold_fastpass", tmp_path / "missing")],
+                        CASES.parent)
     assert any("| gain |" in line and "| missed" in line for line in lines)
     assert any("| settling |" in line and "| met" in line for line in lines)
     assert any(line.startswith("| swing | ss_cold_fastpass | every row | no value") for line in lines)

@@ -16,7 +16,7 @@ def lines_of(block):
 # known table
 
 def test_known_table():
-    block = table(CASES / "config.toml", CASES / "values.csv", RUN)
+    block = table(CASES / "config.toml", CASES / "values.csv", RUN, CASES.parent)
     assert block.startswith(BEGIN) and block.rstrip().endswith(END)
     assert RUN in block
     rows = lines_of(block)
@@ -56,7 +56,7 @@ def test_worst_of_two_sided_limits(order):
 
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(TableError):
-        table(CASES / "config.toml", tmp_path / "values.csv", RUN)
+        table(CASES / "config.toml", tmp_path / "values.csv", RUN, CASES.parent)
     assert main([str(tmp_path / "values.csv"), "--config", str(CASES / "config.toml"), "--run", RUN]) == 1
 
 
@@ -69,21 +69,21 @@ def test_garbled_line_fails(tmp_path, bad):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\n" + bad)
     with pytest.raises(TableError):
-        table(CASES / "config.toml", values, RUN)
+        table(CASES / "config.toml", values, RUN, CASES.parent)
 
 
 def test_missing_header_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("gain,tt,84.9,dB,schematic\n")
     with pytest.raises(TableError):
-        table(CASES / "config.toml", values, RUN)
+        table(CASES / "config.toml", values, RUN, CASES.parent)
 
 
 def test_unknown_row_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\nnoise,tt,1.0,uV,schematic\n")
     with pytest.raises(TableError):
-        table(CASES / "config.toml", values, RUN)
+        table(CASES / "config.toml", values, RUN, CASES.parent)
 
 
 def test_readme_block_is_replaced_once(tmp_path):
@@ -91,7 +91,7 @@ def test_readme_block_is_replaced_once(tmp_path):
     readme.write_text(f"# title\n\n{BEGIN}\nold\n{END}\n\nafter\n")
     shutil.copy(CASES / "values.csv", tmp_path / "values.csv")
     assert main([str(tmp_path / "values.csv"), "--config", str(CASES / "config.toml"), "--run", RUN,
-                 "--readme", str(readme)]) == 0
+                 "--readme", str(readme), "--root", str(CASES.parent)]) == 0
     text = readme.read_text()
     assert "old" not in text and text.count(BEGIN) == 1 and text.endswith("after\n")
     with pytest.raises(TableError):
