@@ -84,7 +84,7 @@ def describe(row, entries):
     """One table line: the row, its limit, its worst figure and where, and its state."""
     unit = row.get("unit", "")
     if not entries:
-        return [row["name"], limit_text(row), "no value", "", "", "not run"]
+        return [row["name"], limit_text(row), "no value", "", "", "no value in the run"]
     worst = max(entries, key=lambda entry: shortfall(row, entry[1]))
     where, value, _ = worst
     netlists = sorted({entry[2] for entry in entries})

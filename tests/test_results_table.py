@@ -25,7 +25,7 @@ def test_known_table():
     assert rows["offset"] == ("| offset | -0.4 to 0.4 mV | -0.45 mV (2 values, -0.45 to 0.31) | tt sample 2 "
                               "| schematic | missed |")
     assert rows["cmrr_dc"] == "| cmrr_dc | at least 70 dB | 72 dB | tt | schematic | stretch, met |"
-    assert rows["out_cm"] == "| out_cm | none | no value |  |  | not run |"
+    assert rows["out_cm"] == "| out_cm | none | no value |  |  | no value in the run |"
 
 
 # the worst figure, whatever the order
