@@ -91,7 +91,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - At ff_hot the outputs ended the amplify phase at 0.506 V, vbl drifted 30 mV in 180 ns under the refresh capacitors, the reset switches carried the OTA's common-mode current in ph1, and start-up ended 21 to 92 mV off 0.6 V at the four outer corners.
      - high
      - vbl comes from a replica finger of M7 fed from I_C and the trim reference, and a slow servo (gs_cm_servo) samples the output common mode against vcm at the end of ph2 and trims the replica's current from a reservoir.
-     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings.
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. Open: in the sign-off run at 23ec519 the static point holds 0.600 V at every corner, but the clocked stage ends its record 15 to 50 mV low because the servo settles at 0.85 a cycle, so output_cm, input_cm_excursion, the function row at ss_hot and the common-mode goals are on the pending list.
    * - L2
      - vpc was 10 uA through 22 kOhm of poly, so M1 sat 7 mV into triode at ff_hot (67.5 dB, CMRR 44.3 dB, 0.72 % FS) and at the edge at ss_hot.
      - high
@@ -111,7 +111,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - Operating points failed at tt sample 4 of trim, 9 of 40 trim_hold runs, loops at ff_hot and insert at ss_cold, all from a guess made at tt.
      - high
      - No guess. The reference current is a B source, so ngspice's source stepping ramps the supplies under a steady bias. Offsets are read by continuation along .dc sweeps.
-     - Every static run of the sign-off. The ac bench solves the circuit a second time from a differential output of 100 mV and returns by continuation; row second_operating_point holds the two within 10 uV.
+     - Every static run of the sign-off; open, because in the run at 23ec519 2 of 40 cmrr samples, tt sample 4 of trim and 15 of 40 trim_hold runs still found no operating point. The ac bench solves the circuit a second time from a differential output of 100 mV and returns by continuation; row second_operating_point holds the two within 10 uV.
    * - L6
      - The README and the pending list gave the gain as 84.0 to 87.7 dB at every corner but ff_hot, where the run gave 76.55 dB at ss_hot.
      - medium
@@ -136,9 +136,9 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - With the CMFB's capacitive division, an open-loop replica with 1.7 mV of sigma on vbl gives 5 to 9 mV of output sigma, so one of eight seeds would likely leave a 10 mV window.
      - high
      - The servo measures the real output common mode, so its own offset sets the accuracy.
-     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings.
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. Open: in the sign-off run at 23ec519 the static point holds 0.600 V at every corner, but the clocked stage ends its record 15 to 50 mV low because the servo settles at 0.85 a cycle, so output_cm, input_cm_excursion, the function row at ss_hot and the common-mode goals are on the pending list.
    * - S3
      - The replica follows I_C, but in ph2 the tail falls with the input common mode, which moves the output common mode by 9 to 21 mV.
      - high
      - As S2: the servo removes what the tail moves.
-     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings.
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. Open: in the sign-off run at 23ec519 the static point holds 0.600 V at every corner, but the clocked stage ends its record 15 to 50 mV low because the servo settles at 0.85 a cycle, so output_cm, input_cm_excursion, the function row at ss_hot and the common-mode goals are on the pending list.

@@ -20,6 +20,12 @@ vntol 1e-9 made one cmrr sample fail (ss_cold sample 3), so only the decks that 
 reltol 1e-4 and vntol 1e-7. The offset benches read an inserted offset as the change along a .dc
 sweep from the operating point, by continuation, which gives 4.9997 mV for 5 mV at ss_cold.
 
+The sign-off run at 23ec519 shows the fix is not complete. Once the output common-mode servo was
+added, with its reservoir held in the fixture by a bounded source, the ac bench at ff_hot found no
+operating point until that hold's gain was lowered from 3000 to 500, and in the whole run 2 of 40
+cmrr samples, tt sample 4 of trim and 15 of 40 trim_hold runs still failed every method, some with
+NaN at the supply node. These stay open on the pending list.
+
 The ac bench solves the circuit a second time from a differential output of 100 mV and returns to
 the operating point by continuation; the row second_operating_point holds the two within 10 uV
 (0.0003 to 3 uV over the five corners). Every static deck still fails on a closure error, so a
