@@ -8,10 +8,8 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vhold hold_source 0 0
 
-* The servo's reservoir starts near its settled level at tt. Left to the operating point with the
-* clock stopped, it sits at a rail and takes longer than this record to come back; the start-up
-* bench covers that.
-.ic v(xdut.xanalog.xservo.reservoir)=0.45
+* the slow loops start at this corner's static levels
+.include fixtures/static_start.sp
 
 * one differential input a conversion, changed in the amplify phase
 * Conversion k opens at 11.72 ns + 62.5 ns k, and its input is sampled at 23.4 ns into it.

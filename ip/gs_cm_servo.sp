@@ -60,13 +60,17 @@ XMPT st pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u p
 * second stage holds g at the mirror diode's V_GS, so both mirror devices see one V_DS wherever
 * the reservoir sits. Driven directly, the reservoir's swing from 0.3 to 0.85 V moved the mirror
 * currents by up to 15 % and the servo's offset by up to 16 mV.
+* The resistor in series with the reservoir adds a proportional step to the integral. Its zero
+* sits near the CMFB refresh pole, so the integral gain can be twice that of a bare integrator,
+* which rang at 1.5 pF.
 XMPH g h st vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, linear over +-0.25 V, 8 um2 for matching
 XMPR dr hr st vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDR dr dr vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; wide, so the pair keeps its V_SD
 XMOH g dr vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMI reservoir g vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; four times XMDR at four times its current
 XMPI reservoir pbias vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 4.6 uA, twice the pair's tail, so it never limits the slew
-XCRES reservoir g cap_cmim w=44.7u l=44.7u   ; 3 pF, sets the loop gain a cycle
+XCRES reservoir pi cap_cmim w=31.6u l=31.6u   ; 1.5 pF, sets the integral gain a cycle
+XRPI pi g vss rhigh w=0.5u l=25.5u   ; 83 kOhm, a proportional step worth two cycles of integration
 
 .ends gs_cm_servo
 
