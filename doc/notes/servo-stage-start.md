@@ -37,5 +37,7 @@ ff_hot, against 2.8 to 5.2 mV with the 3 pF integrator alone.
 The stage bench itself, run at each corner with the servo and the static start (signoff sim, stage
 bench, schematic with the extracted core), ends its last amplify phase at 0.5985 V (tt), 0.5973 V
 (ss_cold), 0.5976 V (ss_hot), 0.5985 V (ff_cold) and 0.5991 V (ff_hot), with stage errors of
-0.0043 to 0.026 % FS. The start-up bench at tt settles in 1.73 us with a servo ratio of 0.77 a
-cycle, against 2.1 us and 0.85 with the integrator alone.
+0.0043 to 0.026 % FS. The start-up bench settles in 1.73 us at tt, 1.85 us at ss_hot, 1.73 us at
+ff_hot and 1.98 us at ff_cold, with servo ratios of 0.77, 0.86, 0.69 and 0.76 a cycle, against
+2.11 to 2.47 us and 0.85 to 0.87 with the integrator alone (signoff sim, start-up bench). It was not
+run at ss_cold with this servo, because there the phase generator's co-simulation stopped first.
