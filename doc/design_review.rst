@@ -96,7 +96,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - vpc was 10 uA through 22 kOhm of poly, so M1 sat 7 mV into triode at ff_hot (67.5 dB, CMRR 44.3 dB, 0.72 % FS) and at the edge at ss_hot.
      - high
      - vpc is the source of a follower over an M1 finger held at the edge of saturation on a tail replica, so it follows V_DSsat of M1. M3/M4 have 16 fingers instead of 8, M9 and M9R are 0.3 um long.
-     - Rows pair_margin and cascode_margin (30 mV or more at mid-swing, every corner, from the ac bench); the swing bench prints both margins at its 1.0 Vpp points. The planted fault vpc_follower_gate must fail pair_margin. Crossings in doc/crossings.md.
+     - Rows pair_margin and cascode_margin (30 mV or more at mid-swing, every corner, from the ac bench); the swing bench prints both margins at its 1.0 Vpp points. The planted fault vpc_shifter_width (the shifter diode at twice its width) must fail pair_margin. Crossings in doc/crossings.md.
    * - L3
      - 14 of 40 locked samples missed 55 dB of CMRR, the worst at DC as at 1 MHz.
      - high

@@ -1,0 +1,31 @@
+# Planted fault for the pair margin crashed instead of failing
+
+The planted fault that stands for the pair_margin row used to move the gate of the vpc follower
+(XMCF in gs_bias) from vcs, the shifter diode, to vcg, the M1 finger's diode. vpc then sits at the
+tail replica's level and M1 is driven well into triode. In the sign-off run at 23ec519 the ac
+bench's operating point did not converge at 3 of the 5 corners under that patch, so the fault
+check saw crashes there. A crash is not a catch, because it says nothing about the row.
+
+The fault is now a sizing slip in the same generator: the shifter diode XMCS is drawn 1.6 um wide
+instead of 0.8 um. It runs at half the density it is sized for, its V_GS comes closer to that of
+the follower, and vpc drops by some 60 mV. Only a reference level moves, and the operating point
+converges as before.
+
+We ran the ac bench with `signoff sim` on a copy of the tree with the patch applied, at each
+corner that the fault check runs (extracted core, every other block as schematic). Every run
+converged, returned to the same point from the second start, and printed every figure:
+
+| corner | pair margin with the fault | op_agreement_uv |
+|---|---|---|
+| tt | -4.6 mV | 1.1e-05 |
+| ss_cold | -1.7 mV | 0.070 |
+| ss_hot | -20.3 mV | 0.090 |
+| ff_cold | 4.6 mV | 0.057 |
+| ff_hot | -16.5 mV | 0.077 |
+
+Without the patch the same row reads 51.6 to 61.9 mV over the corners (sign-off run at 23ec519),
+so the row fails at every corner only because of the patch. At ss_cold the fault also pushes
+tail_hold_low to -6.4 %, since the replica drain follows vpc down. Two other slips were tried on
+the way at tt only. The shifter's current source at one unit (XMPCS at 10 uA) gave -5.9 mV, as
+expected, but it would leave that line's own 20 uA comment wrong. A shifter diode at the minimum
+length (0.13 um) raised the margin to 118 mV instead, so it is no fault for this row.
