@@ -21,8 +21,21 @@ option method=gear reltol=1e-4
 * vcm comes from the ADC's reference buffer, which powers up with the supplies
 alter @vvcm[pwl] = [ 0 0 1u 0.6 ]
 
+* power-on reset
+* The ADC holds rst_n low until the supplies are up, and the bench releases it at the end of the
+* ramp. Released earlier, the phase generator starts while vddd is near its bridges' fixed
+* threshold, and at ss_cold the run stopped there because d_cosim cannot go back when ngspice
+* rejects a time step.
+let supply_ramp = @vddd[pwl]
+let logic_level = supply_ramp[length(supply_ramp) - 1]
+alter @vrst[pwl] = [ 0 0 1u 0 1.00005u $&logic_level ]
+
 save v(outp) v(outn) v(ph2) @n.xcopies.xm9.nsg13_lv_nmos[ids]
-* The time step is left to the error control up to 250 ps, as in the stage bench.
+* The time step is left to the error control up to 250 ps, as in the stage bench. ngspice lowers
+* trtol from 7 to 1 in any circuit with XSPICE devices, which costs 60 to 70 % more time points,
+* most of them at the clock edges. xtrtol puts the default back. Both settings give the same
+* figures at tt, ss_cold and ff_cold.
+set xtrtol=7
 tran 50p 2.8u 0 250p
 let cm = (v(outp) + v(outn))/2
 let tail = @n.xcopies.xm9.nsg13_lv_nmos[ids]

@@ -42,6 +42,30 @@ other blocks as schematics.
 
 ![gs_core as drawn by layout/gs_core.py](doc/gs_core.png)
 
+## Ports and usage
+
+The top level is the subcircuit gonfalon_swing in ip/gonfalon_swing.sp.
+
+| port | direction | description |
+|---|---|---|
+| vdda, vddd, vss | supply | analog 1.08 to 1.32 V, digital (phase generator and clock drivers) at the same level, ground |
+| inp, inn | input | OTA inputs, at vcmi during sampling |
+| outp, outn | output | outputs, common mode 0.6 V |
+| vcm | input | 0.6 V output common-mode reference, from the ADC's reference buffer |
+| vcmi | output | input common-mode level for the stage's sampling switches |
+| ibias | input | 10 uA reference current, sourced into the IP |
+| clk | input | 256 MHz phase clock (16 x 16 MS/s) |
+| rst_n | input | reset of the phase generator, active low |
+| hold | input | stops the phase counter in its present state while high |
+| trim0 to trim5 | input | offset code, offset binary at vddd levels |
+| ph1, ph1e, ph2 and their complements (_n) | output | the stage switches' phases (sample, early sample, amplify) |
+
+The ADC must hold rst_n low until both supplies are up, as its power-on reset does. The clock may
+run during the ramp. The phase generator starts at the first clock after rst_n rises, and the
+output common mode and the tail then settle within the start-up row's 5 us, counted from the start
+of the supply ramp. The start-up bench ramps vdda, vddd and vcm together over 1 us and releases
+rst_n at the end of the ramp.
+
 ## Results
 
 The table below is generated from spec/values.csv of the sign-off run `signoff run
@@ -123,8 +147,11 @@ The open rows, each with its figures and reason, are on signoff/pending. In shor
 output common mode settles too slowly for the 950 ns stage record (the static point holds 0.600 V,
 the clocked stage ends 15 to 50 mV low, which also fails the stage error at ss_hot and the
 summing-node excursion); the operating points of 2 cmrr samples, 1 trim sample and 15 of 40
-trim_hold runs still do not converge; the start-up run at ss_cold stops in the phase generator's
-co-simulation; and the model, logic and flow are not built yet. The drawn core signs off alone:
+trim_hold runs still do not converge; the start-up run at ss_cold stopped in the phase generator's
+co-simulation (since then rst_n is held low until the supplies are up, and start-up takes 1.31 to
+2.37 us at every corner, but the output common mode overshoots its final value by 4.7 and 6.7 mV
+at ff_cold and ff_hot, so startup_servo_ratio stays open); and the model, logic and flow are not
+built yet. The drawn core signs off alone:
 `signoff run signoff/gs_core.toml` ended SIGNOFF PASS (DRC and LVS clean, the ncs and pcs poles at
 3 GHz or more at every corner, the planted cross-quad fault caught by LVS).
 
@@ -158,6 +185,12 @@ times with 8 runs at a time on 8 cores (the crossings ran beside it on 2 more):
 The whole CI run took 39 min 27 s and 206 CPU minutes, over the 30-minute aim and just over the
 200 CPU minutes that a 2-core machine allows in 120 minutes. The start-up bench (2.8 us with the
 servo) is half of it.
+
+Since that run the start-up bench puts back ngspice's default trtol of 7, which ngspice lowers to
+1 whenever XSPICE devices are present. Single runs of the bench at tt, ss_cold and ff_cold took 28
+to 51 % less time with figures that agree (start-up within 4 ps, servo ratio within 0.01). The
+five corners took 2855 s in all, 451 to 673 s each. The note on the start-up bench's CPU time has
+the runs.
 
 ## Setting up
 
