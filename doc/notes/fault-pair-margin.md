@@ -23,8 +23,11 @@ converged, returned to the same point from the second start, and printed every f
 | ff_cold | 4.6 mV | 0.057 |
 | ff_hot | -16.5 mV | 0.077 |
 
-Without the patch the same row reads 51.6 to 61.9 mV over the corners (sign-off run at 23ec519),
-so the row fails at every corner only because of the patch. At ss_cold the fault also pushes
+`signoff run signoff/gonfalon_swing.toml --only faults` applied the committed patch to its own copy
+and gave the same pair margins, 5 of 5 outside the row (-20.3 to 4.6 mV). Its second half, the
+clean run of the whole specification that shows the row passes without the patch, was stopped
+unfinished because it is a whole sign-off run. Without the patch the row reads 51.6 to 61.9 mV
+over the corners in the sign-off run at 23ec519, so the row fails only because of the patch. At ss_cold the fault also pushes
 tail_hold_low to -6.4 %, since the replica drain follows vpc down. Two other slips were tried on
 the way at tt only. The shifter's current source at one unit (XMPCS at 10 uA) gave -5.9 mV, as
 expected, but it would leave that line's own 20 uA comment wrong. A shifter diode at the minimum
