@@ -36,13 +36,23 @@ first clock, the output common mode rises from 0.52 V (ff_cold) and 0.49 V (ff_h
 value, peaks 9 (ff_cold) and 8 (ff_hot) amplify phases after the first at 603.4 mV and 605.3 mV,
 and then falls back to 598.7 mV and 598.5 mV over the rest of the record, removing only 3 to 5 %
 of the error in the first cycles after the peak. That is an overshoot of 4.7 mV and 6.7 mV beyond
-the final value, which the row does not allow. The
-ratio at ff_cold comes out above 1 rather than negative because the sign change falls between
-samples whose error is under the measure's 3 mV floor. In the sign-off run at 23ec519, with the
+the final value, which the row does not allow. The ratio at ff_cold comes out above 1 rather than
+negative because the sign change falls between samples whose error is under the measure's 3 mV
+floor. In the sign-off run at 23ec519, with the
 logic released during the ramp, the four corners other than ss_cold gave 0.847 to 0.869.
 
-We read the two speeds as the CMFB refresh, which halves an error every cycle, bringing the output
-to the level that the replica finger sets for vbl, and the servo, which then removes the replica's
-own error slowly. At the fast corners that level lies above the servo's final value,
-so the approach is not monotonic. This was not checked by probing vbl, and nothing in the servo
-was changed here. The row stays on the pending list.
+To see where the overshoot comes from, the bench was run once more at ff_hot with vbl and the
+servo's reservoir saved, with the reset held as now and with rst_n released at 10 ns as before
+(trtol 7 both, copies of the tree). vbl starts the clocked phase at 671.1 mV, within 0.4 mV of
+where it ends (670.7 mV), so the replica's starting point is not the cause. While the CMFB is still
+bringing the output up from 485 mV, the servo integrates that large error, and its reservoir rises
+from 234.5 mV to 275.8 mV before it falls back to 266.5 mV. vbl follows it down to 667.4 mV, which
+is 3.3 mV below its final level, and the output common mode peaks at 605.3 mV one cycle later.
+So the servo winds up on the first cycles' error and then unwinds at its own slow rate.
+
+With rst_n released at 10 ns the same corner gave a start-up of 2.113 us and a servo ratio of
+0.855, within the range of the sign-off run. There the first amplify phase ends at 0.55 us on a
+supply still ramping, the output reaches 690 mV by the end of the ramp, and it then approaches
+0.6 V from below for the rest of the record, so the final approach is monotonic. With that release
+the ss_cold run stopped at 0.53 us in the sign-off run, so it is not an answer. The overshoot belongs to the servo, which is not
+changed here, and the row stays on the pending list.
