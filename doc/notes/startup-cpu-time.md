@@ -52,3 +52,24 @@ The five corners took 451 to 673 s each with trtol 7, 2855 s in all (tt 553, ss_
 594, ff_cold 673, ff_hot 584), on a machine shared with other runs. The sign-off run's 9835 s
 came from eight runs at a time on eight cores, with ss_cold stopping at 0.53 us, so it is not a
 like-for-like figure, and CI's own time will show the saving there.
+
+## The same setting on the settle and stage benches
+
+The settle and stage benches also run the phase generator in d_cosim, so ngspice runs them at
+trtol 1 as well. We tried `set xtrtol=7` on copies of both and left the benches themselves unchanged:
+
+| bench, corner | trtol | run time | figures |
+|---|---|---|---|
+| settle, tt | 1 | 260 s | settle_ns 11.3234 |
+| settle, tt | 7 | 167 s | settle_ns 11.3233 |
+| settle, ss_hot | 1 | 278 s | settle_ns 22.9391 |
+| settle, ss_hot | 7 | 188 s | settle_ns 22.9425 |
+| stage, tt | 1 | 364 s | error_pct 0.019156, offset_mv -1.00199, out_cm_v 0.55662, sum_cm_excursion_mv 27.623, gap_ns 3.8773, power_mw 1.5183 |
+| stage, tt | 7 | 212 s | error_pct 0.019162, offset_mv -1.00201, out_cm_v 0.55664, sum_cm_excursion_mv 27.538, gap_ns 3.8795, power_mw 1.5183 |
+| stage, ss_hot | 1 | 319 s | error_pct 0.55592, offset_mv -1.3796, out_cm_v 0.55044, sum_cm_excursion_mv 32.276, gap_ns 3.8627, power_mw 1.2823 |
+| stage, ss_hot | 7 | 199 s | error_pct 0.55645, offset_mv -1.3797, out_cm_v 0.55047, sum_cm_excursion_mv 32.278, gap_ns 3.8655, power_mw 1.2823 |
+
+The settling time moves by 3.4 ps at ss_hot against a 25 ns row, and the stage figures by at most
+0.0005 % FS of error, 0.03 mV of common mode, 0.09 mV of excursion and 3 ps of gap, while both
+benches take 32 to 42 % less time. These runs are at tt and ss_hot only, and the two benches
+still run at trtol 1 on this branch.
