@@ -56,7 +56,8 @@ like-for-like figure, and CI's own time will show the saving there.
 ## The same setting on the settle and stage benches
 
 The settle and stage benches also run the phase generator in d_cosim, so ngspice runs them at
-trtol 1 as well. We tried `set xtrtol=7` on copies of both and left the benches themselves unchanged:
+trtol 1 as well. We tried `set xtrtol=7` on copies of both and left the benches themselves
+unchanged:
 
 | bench, corner | trtol | run time | figures |
 |---|---|---|---|
