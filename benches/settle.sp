@@ -18,6 +18,8 @@ Vhold hold_source 0 pwl(0 0 544n 0 544.05n {vddd})
 .control
 option method=gear reltol=1e-4
 save v(outp) v(outn) v(ph2)
+* trtol back at its default of 7, which ngspice lowers to 1 for the XSPICE bridges
+set xtrtol=7
 * The time step is left to the error control up to 100 ps, a fifth of the stage bench's, because
 * the settling time is read at a band crossing.
 tran 20p 770n 480n 100p

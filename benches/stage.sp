@@ -26,6 +26,8 @@ Vin vin 0 pwl(0 0
 .control
 option method=gear reltol=1e-4
 save v(vin) v(outp) v(outn) v(ph1e) v(ph2) v(vdda) v(vddd) i(vdda) i(vddd) v(inp) v(inn) v(vcmi)
+* trtol back at its default of 7, which ngspice lowers to 1 for the XSPICE bridges
+set xtrtol=7
 * The time step is left to the error control up to 250 ps, instead of the print step's 20 ps.
 * At tt that gave the same figures (error 0.037686 against 0.037695 % FS) in 60 % of the time.
 tran 20p 950n 300n 250p

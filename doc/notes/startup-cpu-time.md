@@ -72,5 +72,5 @@ unchanged:
 
 The settling time moves by 3.4 ps at ss_hot against a 25 ns row, and the stage figures by at most
 0.0005 % FS of error, 0.03 mV of common mode, 0.09 mV of excursion and 3 ps of gap, while both
-benches take 32 to 42 % less time. These runs are at tt and ss_hot only, and the two benches
-still run at trtol 1 on this branch.
+benches take 32 to 42 % less time. These runs are at tt and ss_hot only. Both benches now run
+with trtol 7 as well.
