@@ -18,13 +18,13 @@ optran 1 1 1 1n 2n 0
 * ngspice's own solve from nothing: the direct iteration, gmin stepping, then source stepping, which
 * ramps the supplies under the steady reference current.
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
+let closure_error = v(closure)
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
 end
-let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
-if gates_ok eq 0
+let gates_ok = v(gates)
+if gates_ok lt 0.5
   echo "error: switch gates are not at their amplify-phase levels"
   quit 1
 end
@@ -62,7 +62,7 @@ echo "supply_ua = $&supply_ua"
 let outp_op = v(outp)
 let outn_op = v(outn)
 dc vlevel 0.1 0 -0.02
-let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let closure_error = vecmax(v(closure))
 if closure_error gt 1e-3
   echo "error: a point of the return sweep is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
@@ -91,7 +91,7 @@ echo "pm_deg = $&pm_deg"
 * sweep starts at the operating level and steps outward 5 mV at a time, because a fresh operating
 * point at each level does not converge at every corner.
 save @n.xcopies.xm9.nsg13_lv_nmos[ids] v(xdut.vtg)
-save v(cmfb_hold) v(xdut.vlg) v(close_p) v(inp) v(close_n) v(inn) v(servo_hold) v(xdut.xservo.reservoir)
+save v(closure) v(gates) v(inp)
 
 * downward
 dc vcm_shift 0 -0.05 -0.005
@@ -100,7 +100,7 @@ if points ne 11
   echo "error: the input common-mode sweep stopped after $&points of 11 points"
   quit 1
 end
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let sweep_error = vecmax(v(closure))
 if sweep_error gt 1e-3
   echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
@@ -132,7 +132,7 @@ if points ne 11
   echo "error: the input common-mode sweep stopped after $&points of 11 points"
   quit 1
 end
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let sweep_error = vecmax(v(closure))
 if sweep_error gt 1e-3
   echo "error: a point of the input common-mode sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1

@@ -11,13 +11,13 @@ optran 1 1 1 1n 2n 0
 * ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
 * under the steady reference current.
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
+let closure_error = v(closure)
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
 end
-let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
-if gates_ok eq 0
+let gates_ok = v(gates)
+if gates_ok lt 0.5
   echo "error: switch gates are not at their amplify-phase levels"
   quit 1
 end

@@ -19,9 +19,19 @@ optran 1 1 1 1n 2n 0
 * starts from ngspice's own operating point at the nominal state, by gmin and source stepping from
 * nothing, and each reading is the change along the sweep, by continuation.
 dc vinsert 0 5m 1m
-let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let closure_error = vecmax(v(closure))
 if closure_error gt 1e-3
   echo "error: a point of the insert sweep is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
+let gates_ok = vecmin(v(gates))
+if gates_ok lt 0.5
+  echo "error: switch gates are not at their amplify-phase levels"
+  quit 1
+end
+let points = length(v(outp))
+if points ne 6
+  echo "error: the insert sweep stopped after $&points of 6 points"
   quit 1
 end
 let readback = -1000*((v(outp) - v(outn)) - (v(outp)[0] - v(outn)[0]))
@@ -29,9 +39,19 @@ let last = length(readback) - 1
 let readback_pos = readback[last]
 echo "insert_pos_readback_mv = $&readback_pos"
 dc vinsert 0 -5m -1m
-let closure_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let closure_error = vecmax(v(closure))
 if closure_error gt 1e-3
   echo "error: a point of the insert sweep is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
+let gates_ok = vecmin(v(gates))
+if gates_ok lt 0.5
+  echo "error: switch gates are not at their amplify-phase levels"
+  quit 1
+end
+let points = length(v(outp))
+if points ne 6
+  echo "error: the insert sweep stopped after $&points of 6 points"
   quit 1
 end
 let readback = -1000*((v(outp) - v(outn)) - (v(outp)[0] - v(outn)[0]))

@@ -17,13 +17,13 @@ optran 1 1 1 1n 2n 0
 * ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
 * under the steady reference current.
 op
-let closure_error = abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir))
+let closure_error = v(closure)
 if closure_error gt 1e-3
   echo "error: the operating point is not a DC solution, its loop closures disagree by $&closure_error V"
   quit 1
 end
-let gates_ok = (v(ph2) gt 0.9*v(vddd)) and (v(ph2_n) lt 0.1*v(vddd)) and (v(ph1) lt 0.1*v(vddd)) and (v(ph1_n) gt 0.9*v(vddd)) and (v(ph1e) lt 0.1*v(vddd)) and (v(ph1e_n) gt 0.9*v(vddd))
-if gates_ok eq 0
+let gates_ok = v(gates)
+if gates_ok lt 0.5
   echo "error: switch gates are not at their amplify-phase levels"
   quit 1
 end
@@ -53,13 +53,13 @@ echo "ncg_v = $&ncg_v"
 * Default tolerances: tightened ones (reltol 1e-5, vntol 1e-9) made the sweep's first point fail to
 * converge at ss_cold, and at tt they give the same swing to five digits.
 set wr_singlescale
-save v(outp) v(outn) v(inp) v(inn) v(cmfb_hold) v(xdut.vlg) v(close_p) v(close_n) v(servo_hold) v(xdut.xservo.reservoir)
+save v(outp) v(outn) v(inp) v(inn) v(closure)
 save @n.xcopies.xm1.nsg13_lv_nmos[vds] @n.xcopies.xm1.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm2.nsg13_lv_nmos[vds] @n.xcopies.xm2.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm3.nsg13_lv_nmos[vds] @n.xcopies.xm3.nsg13_lv_nmos[vdss]
 save @n.xcopies.xm4.nsg13_lv_nmos[vds] @n.xcopies.xm4.nsg13_lv_nmos[vdss]
 dc vlevel 0 1.1 0.01
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let sweep_error = vecmax(v(closure))
 if sweep_error gt 1e-3
   echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
@@ -84,7 +84,7 @@ echo "xm2_margin_low_mv = $&m2"
 echo "xm4_margin_low_mv = $&m4"
 set appendwrite
 dc vlevel -0.01 -1.1 -0.01
-let sweep_error = vecmax(abs(v(cmfb_hold) - v(xdut.vlg)) + abs(v(close_p) - v(inp)) + abs(v(close_n) - v(inn)) + abs(v(servo_hold) - v(xdut.xservo.reservoir)))
+let sweep_error = vecmax(v(closure))
 if sweep_error gt 1e-3
   echo "error: a point of the sweep is not a DC solution, its loop closures disagree by $&sweep_error V"
   quit 1
