@@ -52,7 +52,7 @@ XMRH r ph1 hr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * servo amplifier bias, 2.3 uA
 XMNBIAS pbias ic_quarter vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPBIAS pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPT st pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPT st pbias vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 0.6 uA, so a large error moves the reservoir by at most 25 mV a cycle
 
 * servo amplifier
 * A PMOS pair for inputs near vss with a mirror load, then a common-source stage with the
@@ -62,13 +62,15 @@ XMPT st pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u p
 * currents by up to 15 % and the servo's offset by up to 16 mV.
 * The resistor in series with the reservoir adds a proportional step to the integral. Its zero
 * sits near the CMFB refresh pole, so the integral gain can be twice that of a bare integrator,
-* which rang at 1.5 pF.
-XMPH g h st vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; strong inversion, linear over +-0.25 V, 8 um2 for matching
-XMPR dr hr st vdda sg13_lv_pmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* which rang at 1.5 pF. The pair runs in weak inversion on a small tail, so it saturates beyond
+* about 50 mV of error. After a reset, while the CMFB still brings the outputs up, the servo then
+* winds up by a quarter of what a 2.3 uA pair gave.
+XMPH g h st vdda sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   ; weak inversion, the g_m of a strong-inversion pair at four times the current
+XMPR dr hr st vdda sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMDR dr dr vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; wide, so the pair keeps its V_SD
 XMOH g dr vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMI reservoir g vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; four times XMDR at four times its current
-XMPI reservoir pbias vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 4.6 uA, twice the pair's tail, so it never limits the slew
+XMPI reservoir pbias vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1.15 uA, twice the pair's tail, so it never limits the slew
 XCRES reservoir pi cap_cmim w=31.6u l=31.6u   ; 1.5 pF, sets the integral gain a cycle
 XRPI pi g vss rhigh w=0.5u l=25.5u   ; 83 kOhm, a proportional step worth two cycles of integration
 

@@ -82,3 +82,15 @@ The hold of h and hr moved one figure. cmrr at 1 MHz at ss_cold sample 6 is 43.2
 90.4 dB both ways. The servo amplifier's output g moved by 3.4 mV. A settled servo holds h and hr
 near vss, so the held state should be the closer one, but we have not found how g sets the
 common-mode rejection at 1 MHz, and the row stays open until we do.
+
+## The servo amplifier's output
+
+With the reservoir held, the servo amplifier has no feedback at DC, so its output g sits wherever
+the levels of h and hr and the sample's mismatch put it. Its small-signal gain, and with it how much
+of the common-mode signal it passes on to vbl at 1 MHz, then varies from sample to sample. With h
+and hr both at vss and the servo's later weak-inversion pair, cmrr at 1 MHz fell to 54.6 dB at
+ss_cold sample 6 and 51.3 dB at ss_hot sample 8 (signoff sim, cmrr bench, 8 samples each). The
+fixture now holds hr at vss and h through 1 GH at the level that puts g at the mirror diode's
+V_GS, where the settled servo keeps it. With that hold, all 8 samples at ss_cold give 62.7 dB or
+more and all 8 at ss_hot 62.2 dB or more, the ac bench converges at ss_cold, and trim_hold at
+ff_cold converges in 8 of 8 runs (same runs). The sign-off run gives the figures at every corner.
