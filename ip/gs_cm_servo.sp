@@ -49,7 +49,7 @@ XMRR r ph2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XMSH s ph1 h vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMRH r ph1 hr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* servo amplifier bias, 2.3 uA
+* servo amplifier bias, 2.3 uA in the reference branch
 XMNBIAS pbias ic_quarter vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPBIAS pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMPT st pbias vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 0.6 uA, so a large error moves the reservoir by at most 25 mV a cycle
@@ -63,8 +63,8 @@ XMPT st pbias vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u
 * The resistor in series with the reservoir adds a proportional step to the integral. Its zero
 * sits near the CMFB refresh pole, so the integral gain can be twice that of a bare integrator,
 * which rang at 1.5 pF. The pair runs in weak inversion on a small tail, so it saturates beyond
-* about 50 mV of error. After a reset, while the CMFB still brings the outputs up, the servo then
-* winds up by a quarter of what a 2.3 uA pair gave.
+* about 50 mV of error. After a reset, while the CMFB still brings the outputs up, the reservoir
+* then moves at a quarter of the rate that a 2.3 uA pair allowed.
 XMPH g h st vdda sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   ; weak inversion, the g_m of a strong-inversion pair at four times the current
 XMPR dr hr st vdda sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMDR dr dr vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; wide, so the pair keeps its V_SD
