@@ -19,3 +19,25 @@ gives a tail change of -0.19 % at -40 mV at ff_hot and -4.2 % at -30 mV at ff_co
 ff_cold and tt, schematic with the extracted core). The row input_cm_excursion is not met at ff_cold
 and ff_hot and stays on the pending list with these figures. A fix belongs in the stage's switches
 (a smaller or compensated summing switch) or in a wider replica range at the cold corners.
+
+## Record of the row
+
+| servo and start of the stage record | input_cm_excursion | run |
+|---|---|---|
+| integrator alone, reservoir started at 0.45 V | 21.4 to 32.3 mV | sign-off run at 23ec519 |
+| proportional path, static start | 8.9 to 18.1 mV | signoff sim, stage bench, five corners |
+| proportional path on a weak-inversion pair, static start | 8.7 to 18.05 mV | sign-off run at 6fbdce5 |
+
+The servo work removed the part of the excursion that came from the unsettled output common mode.
+What is left at ff_cold and ff_hot is the switches' charge described above, which no servo change
+moves.
+
+A dummy device on each summing node was then tried in a copy of the stage fixture: an NMOS of
+16 um by 0.13 um with drain and source on the summing node and its gate on ph1e_n, so that it takes
+up charge as the summing switch lets it go. The excursion fell from 18.05 to 8.33 mV at ff_hot and
+went from 8.7 to 10.7 mV at ss_cold, with stage errors of 0.0090 and 0.029 % FS (signoff sim, stage
+bench, extracted core). The sign of the remaining step was not read, so whether 16 um over-corrects
+at ss_cold is not known, and about 10 um looks like the balance if it does. It was not built into
+the product, because the dummy belongs either in the switch cell, where it also loads the outputs
+and the bottom plates, or in the stage that the user draws, and either change needs every clocked
+bench run again.
