@@ -106,7 +106,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - At ss_cold the tail fell 8.5 % at -25 mV of input common mode while vtg was still 0.89 V: the five-transistor amplifier's output could not rise above its input pair's source, so its gain collapsed there and the replica drain parted from the main pair's.
      - medium
      - The replica amplifier is a current-mirror OTA whose output reaches about vdda - 0.1 V, and M9/M9R are shorter.
-     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). The stage bench prints the summing nodes' common-mode excursion in ph2, and the row input_cm_excursion holds it within 12.5 mV, so that twice it lies inside the 25 mV that the tail is shown to hold. Open in the run at 6fbdce5: at ff_cold and ff_hot the summing switches' charge puts the summing nodes 14 to 18 mV under vcmi (pending list); a development copy of the ac bench shows the tail within 5 % over twice that at those corners.
+     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). The stage bench prints the summing nodes' common-mode excursion in ph2, and the row input_cm_excursion holds it within 12.5 mV, so that twice it lies inside the 25 mV that the tail is shown to hold. Open in the run at 6fbdce5: at ff_cold and ff_hot the summing switches' charge puts the summing nodes 14 to 18 mV under vcmi (pending list); a development copy of the ac bench (signoff sim, schematic with the extracted core) shows the tail within 5 % over twice that at those corners.
    * - L5
      - Operating points failed at tt sample 4 of trim, 9 of 40 trim_hold runs, loops at ff_hot and insert at ss_cold, all from a guess made at tt.
      - high

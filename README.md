@@ -164,7 +164,8 @@ their operating level by continuation, in the same run:
 At -50 mV the tail falls by 20 to 34 % at tt and the cold corners, where the tail sits near 29 to
 37 mV; the stage's own excursion is meant to stay within 12.5 mV (row input_cm_excursion). At the
 fast corners, where that excursion is largest, a development copy of the ac bench gave -0.19 % at
--40 mV (ff_hot) and -4.2 % at -30 mV (ff_cold).
+-40 mV (ff_hot) and -4.2 % at -30 mV (ff_cold) (signoff sim at the servo before its weak-inversion
+pair, schematic with the extracted core).
 The crossings of the specification's ranges are in doc/crossings.md.
 
 CPU time of each bench in that run, one ngspice thread per run, read from the run folders' file
