@@ -41,3 +41,22 @@ at ss_cold is not known, and about 10 um looks like the balance if it does. It w
 the product, because the dummy belongs either in the switch cell, where it also loads the outputs
 and the bottom plates, or in the stage that the user draws, and either change needs every clocked
 bench run again.
+
+## Smaller summing switches
+
+The summing switches only have to sample, so their budget is the 2 kOhm of a sampling switch and
+not the 200 Ohm of the amplify-phase switch that set the cell's 8 um. The pass device of
+gs_bootstrap_switch became a parameter (w_pass, 8 um unless given), and the stage's two summing
+switches were given smaller widths. Figures from signoff sim, stage bench, with the extracted core:
+
+| summing switch | ff_hot | ff_cold | tt | ss_hot | ss_cold | stage error, worst |
+|---|---|---|---|---|---|---|
+| 8 um (before) | 18.05 mV | 14.2 mV | 11.7 mV | 11.8 mV | 8.7 mV | 0.026 % FS |
+| 4 um | 12.17 mV | | | | | 0.022 % FS (ff_hot) |
+| 2 um | 9.61 mV | 9.43 mV | 7.20 mV | 9.59 mV | 8.17 mV | 0.021 % FS (ff_hot) |
+
+The step falls in proportion to the width, about 1.5 mV for each micrometre at ff_hot, and some
+6 mV stays that does not come from these switches. With 2 um the sampling time constant in ph1e is
+about 1.4 ns (800 Ohm on 1.5 pF with the input switch's 200 Ohm on 1 pF) against a 23 ns ph1e, and
+the stage error did not grow. 2 um is built into the stage fixture, and the README's usage section
+tells the user to draw the summing switches at that size.
