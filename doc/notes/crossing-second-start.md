@@ -27,6 +27,5 @@ crossing configuration). With the summing switches at 8 um the two starts still 
 apart. With the summing switches at 2 um they agree within 1.3e-5 uV at the bench's reltol of 1e-4,
 and within 3.2e-5 uV in a copy of the bench at reltol 1e-6, with every other printed figure the same
 in both copies. The disagreement therefore followed the summing switches and not the solver's
-tolerance. The summing nodes are tied to the pair's gates only through the switches' off-state
-junctions in the static fixture, and at 105 C the 8 um devices' leakage may be what made their level
-depend on the start; that was not probed node by node. make crossings was not run again as a whole.
+tolerance. Why the 8 um devices made the solution depend on the start was not probed node by node.
+make crossings was not run again as a whole.
