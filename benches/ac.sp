@@ -86,6 +86,10 @@ echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
+* response for the datasheet's plot
+let gain_mag_db = 20*log10(gain_mag)
+wrdata ac.txt gain_mag_db gain_phase
+
 * tail current against the input common mode
 * Both inputs move together from vcmi, and the replica loop should hold the tail within 5 %. Each
 * sweep starts at the operating level and steps outward 5 mV at a time, because a fresh operating
