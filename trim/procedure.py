@@ -35,17 +35,29 @@ def check_reading(code, value):
     return value
 
 
-def trim(measure, step_mv=STEP_MV):
-    """Pick the code with the smallest offset, given measure(code) -> input offset in mV.
-
-    The untrimmed offset is the mean of codes 31 and 32, which straddle zero
-    trim. The code that cancels it and its two neighbours are measured and the
-    best one is kept, so a DNL of up to one step costs nothing.
-    """
+def check_step(step_mv):
     if isinstance(step_mv, bool) or not isinstance(step_mv, numbers.Real) \
             or not math.isfinite(step_mv) or step_mv == 0:
         raise TrimError(f"step_mv must be a finite non-zero number, not {step_mv!r}")
+    return float(step_mv)
 
+
+def plan(reading_31, reading_32, step_mv=STEP_MV):
+    """Return the untrimmed offset and the codes to try, the computed code first.
+
+    The untrimmed offset is the mean of codes 31 and 32, which straddle zero
+    trim. The code that cancels it and its two neighbours are tried, so a DNL
+    of up to one step costs nothing.
+    """
+    step_mv = check_step(step_mv)
+    raw = 0.5 * (check_reading(31, reading_31) + check_reading(32, reading_32))
+    target = min(CODE_MAX, max(CODE_MIN, math.floor(ZERO_TRIM - raw / step_mv + 0.5)))
+    return raw, [code for code in (target, target - 1, target + 1) if CODE_MIN <= code <= CODE_MAX]
+
+
+def trim(measure, step_mv=STEP_MV):
+    """Pick the code with the smallest offset, given measure(code) -> input offset in mV."""
+    check_step(step_mv)
     readings = {}
 
     def read(code):
@@ -53,11 +65,9 @@ def trim(measure, step_mv=STEP_MV):
             readings[code] = check_reading(code, measure(code))
         return readings[code]
 
-    raw = 0.5 * (read(31) + read(32))
-    target = min(CODE_MAX, max(CODE_MIN, math.floor(ZERO_TRIM - raw / step_mv + 0.5)))
+    raw, candidates = plan(read(31), read(32), step_mv)
 
     # the computed code wins a tie
-    candidates = [code for code in (target, target - 1, target + 1) if CODE_MIN <= code <= CODE_MAX]
     code = min(candidates, key=lambda candidate: abs(read(candidate)))
     return TrimResult(raw_mv=raw, code=code, offset_mv=readings[code], readings=tuple(readings.items()))
 

@@ -1,0 +1,5 @@
+import sys
+
+from trim.cli import main
+
+sys.exit(main())
