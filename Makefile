@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl layout picture stage test switch crossings clean
+.PHONY: all rtl layout picture stage test switch noise crossings clean
 
 all: rtl layout
 
@@ -45,10 +45,14 @@ switch:
 	  $(SIGNOFF) sim $(CONFIG) switch --corner $$corner --out $(BUILD)/switch_$$corner || exit 1; \
 	done
 
+# noise estimate from .noise at every corner; it has no row, so a sign-off run leaves it out
+noise: rtl layout
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out $(BUILD)/noise
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (writes doc/crossings.md from the runs, failures too)
 crossings: rtl layout
 	python3 -m doc.crossings --jobs 4
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/stage $(BUILD)/switch_*
+	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/stage $(BUILD)/switch_* $(BUILD)/noise
