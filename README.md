@@ -192,7 +192,7 @@ note on the start-up bench's CPU time compares both.
 ## Setting up
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog for the
-phase generator's co-simulation, Python 3 with NumPy and pytest, a Python with the klayout module
+phase generator's co-simulation, Python 3 with NumPy, pytest and matplotlib, a Python with the klayout module
 for the layout (named by $PYTHON_EXE, python3 by default), and `signoff`, the sign-off
 command installed on the machine. signoff judges every row of the specification; only a run
 whose last line is SIGNOFF PASS is signed off.
@@ -204,13 +204,21 @@ figures:
 
 The tests (pytest of the product code, then the sign-off of every configuration in signoff/):
 
-    python3 -m pip install numpy pytest && make test
+    python3 -m pip install numpy pytest matplotlib && make test
+
+On the test floor, `python3 -m trim 31=4.21 32=3.83` takes the input offsets measured at codes 31
+and 32 (in mV) and prints the codes to measure next, and given those readings too it prints the
+code to program and its residual. The datasheet's Offset trim section shows an example.
 
 `make layout` draws the core into build/gds/gs_core.gds, and `make picture` renders it into
 doc/gs_core.png. `make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot.
 `make crossings` runs the shortest bench of each block at the crossings of the specification's
 ranges (slow process at -20 C with fast passives, fast process at 1.08 V and 105 C with fast and
 with slow passives), outside CI, and writes doc/crossings.md from the runs, failures included.
+`make noise` runs the noise estimate at every corner into build/noise. It has no row, so a
+sign-off run leaves it out. After a sign-off run, `python3 -m doc.datasheet_tables` fills the
+generated tables of doc/datasheet.md from its values.csv and a noise run, and `python3 -m
+doc.plots` draws the datasheet's plots into doc/plots from its run folders.
 After a sign-off run, `python3 -m doc.results_table build/signoff/gonfalon_swing/spec/values.csv
 --run "..." --readme README.md` rewrites the table of the Results section from that run's figures.
 
@@ -222,7 +230,7 @@ After a sign-off run, `python3 -m doc.results_table build/signoff/gonfalon_swing
 | rtl/ | gs_phases, the phase generator |
 | layout/ | the klayout.db script that draws gs_core, and the script for its picture |
 | benches/ | ngspice decks, and in fixtures/ the stage, the static and clocked testbenches |
-| measure/, trim/ | post-processing of the benches, and the production trim procedure |
+| measure/, trim/ | post-processing of the benches, and the production trim procedure and its command |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the crossings record, the scripts that write both tables, and notes on each design failure met so far |
+| doc/ | the datasheet and its plots, the design review table, the crossings record, the scripts that write their tables and plots, and notes on each design failure met so far |
 | tests/ | pytest of the measurements, the trim procedure and the table scripts; planted faults in tests/faults/ |
