@@ -15,7 +15,7 @@ from measure.startup import samples, startup
 from measure.swing import read_sweep, swing
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.pyplot as plt
 
 PLOTS = ("open_loop", "settling", "swing", "mismatch", "startup", "noise")
 WHERE = re.compile(r"^(\w+?)(?: sample (\d+))?$")

@@ -20,7 +20,7 @@ a small deck of its own rhigh gave 64 times its thermal noise at 10 Hz, which is
 noise. Every run of the bench used the sparse solver (seven "Using SPARSE" lines a log, no KLU).
 
 With the bench working, the OTA's input-referred density at 10 MHz is 8.6 to 21.2 nV/rtHz over the
-corners, far above what the input pair alone would give. A copy of the tt run with ngspice's
+corners, several times the 2.5 nV/rtHz or so that the input pair alone would give at a g_m of 3.9 mS. A copy of the tt run with ngspice's
 per-device summary at 10 MHz showed 398 nV/rtHz at the differential output, 86 % of the power from
 gs_boost_n (its folded-cascode PMOS and its input pair), 12 % from the core and 2 % from
 gs_boost_p. The linear loads M7/M8 leave a low resistance at the PMOS cascodes' sources, so the
