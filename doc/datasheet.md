@@ -159,7 +159,8 @@ The plots are drawn by doc/plots.py from the run folders of one run, and each na
 its title. `python3 -m doc.plots build/signoff/gonfalon_swing --run "..."` draws them all from a
 sign-off run. The open-loop and noise plots need the ac bench's ac.txt and a run of the noise
 bench, which the sign-off run at 6fbdce5 did not have, so those two come from `signoff sim`
-runs at a later commit with the same circuit.
+runs at a later commit. The circuit is the same (only comments changed), and the ac runs printed
+the sign-off run's gain, unity-gain frequency and phase margin at both of their corners.
 
 The open-loop gain and phase are shown at tt and at the corner with the lowest unity-gain
 frequency. The response falls at 20 dB a decade through 0 dB, and the non-dominant poles sit well
@@ -268,7 +269,7 @@ are measured next. Given those readings too, it prints the code to program and i
 Keeping the best of three makes a DNL of up to one step harmless. --step-mv sets a different step
 for a characterized lot. A garbled or missing reading, a code outside 0 to 63, a reading above
 100 mV (railed) or a reading at a code that the procedure does not ask for stops the command with
-a message and exit status 1. The trim and trim_hold benches of the sign-off run the same
+a message and exit status 1. The sign-off's trim and trim_hold benches run the same
 procedure on simulated parts.
 
 ## Regenerating
