@@ -1,12 +1,13 @@
 IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl layout picture stage test switch crossings clean
+.PHONY: all rtl layout model picture stage test switch crossings clean
 
-all: rtl layout
+all: rtl layout model
 
 # phase generator, compiled for d_cosim
 rtl: $(BUILD)/rtl/gs_phases.vvp
@@ -14,6 +15,13 @@ rtl: $(BUILD)/rtl/gs_phases.vvp
 $(BUILD)/rtl/gs_phases.vvp: rtl/gs_phases.sv
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -s gs_phases_cosim -o $@ $<
+
+# Verilog-A model of the OTA, compiled for ngspice
+model: $(BUILD)/model/gs_ota.osdi
+
+$(BUILD)/model/gs_ota.osdi: model/gs_ota.va
+	mkdir -p $(BUILD)/model
+	$(OPENVAF) $< -o $@
 
 # the drawn core, from its klayout.db script (PYTHON_EXE is a Python with the klayout module)
 layout: $(BUILD)/gds/gs_core.gds
@@ -32,7 +40,7 @@ stage: rtl
 	$(SIGNOFF) sim $(CONFIG) stage --corner tt --out $(BUILD)/stage
 
 # the test command: product code tests, then the sign-off of every configuration
-test: rtl layout
+test: rtl layout model
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue ;; esac; \
@@ -47,8 +55,8 @@ switch:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 # (writes doc/crossings.md from the runs, failures too)
-crossings: rtl layout
+crossings: rtl layout model
 	python3 -m doc.crossings --jobs 4
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/stage $(BUILD)/switch_*
+	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/model $(BUILD)/stage $(BUILD)/switch_*

@@ -1,0 +1,91 @@
+// gs_ota: behavioural model of the gs_analog OTA (core, gain boost, replica tail, bias, CMFB)
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5);
+    inout vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5;
+    electrical vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5;
+    electrical pole, lag;
+
+    // small signal
+    parameter real gain_db = 80.0 from (0:200);         // DC differential gain
+    parameter real gm = 3.0e-3 from (0:inf);            // differential transconductance (A/V)
+    parameter real fp2 = 600e6 from (0:inf);            // non-dominant pole (Hz)
+    parameter real fdoublet_pole = 20e6 from (0:inf);   // gain-boost doublet, pole (Hz)
+    parameter real fdoublet_zero = 20e6 from (0:inf);   // gain-boost doublet, zero (Hz)
+
+    // large signal
+    parameter real itail = 200e-6 from (0:inf);         // tail current, the slew limit of the differential current (A)
+    parameter real vknee = 0.6 from (0:inf);            // differential output where the incremental gain is 6 dB down (V)
+    parameter real knee_order = 2.0 from [1:20];        // sharpness of the gain compression
+    parameter real vos = 0.0;                           // input offset at the trim code below (V)
+    parameter real trim_center = 32.0;                  // trim code at which vos was taken
+    parameter real trim_step = 0.5e-3;                  // offset per trim code (V)
+
+    // ports
+    parameter real cin = 200e-15 from [0:inf);          // input capacitance, each input to vss (F)
+    parameter real cout = 100e-15 from [0:inf);         // output capacitance, each output to vss (F)
+    parameter real vcmi_level = 0.45 from [0:inf);      // input common-mode level at the vcmi port (V)
+    parameter real rvcmi = 5e3 from (0:inf);            // source resistance of vcmi (Ohm)
+    parameter real vibias = 0.5 from [0:inf);           // level of the ibias input at 10 uA (V)
+    parameter real rcm = 10.0 from (0:inf);             // common-mode hold, resistance of the stiff loop (Ohm)
+    parameter real idda = 400e-6 from [0:inf);          // analog supply current (A)
+
+    real a0, ro, wp2, wdp, wdz, vid, code, idiff, iboost, vod, vocm;
+
+    analog begin
+        a0 = pow(10.0, gain_db/20.0);
+        ro = a0/gm;
+        wp2 = `M_TWO_PI*fp2;
+        wdp = `M_TWO_PI*fdoublet_pole;
+        wdz = `M_TWO_PI*fdoublet_zero;
+
+        // trim code from the digital inputs
+        // A smooth threshold at half of vddd keeps the model continuous.
+        code = 0.5*(1.0 + tanh((V(trim0, vss) - 0.5*V(vddd, vss))/0.02))
+             + 1.0*(1.0 + tanh((V(trim1, vss) - 0.5*V(vddd, vss))/0.02))
+             + 2.0*(1.0 + tanh((V(trim2, vss) - 0.5*V(vddd, vss))/0.02))
+             + 4.0*(1.0 + tanh((V(trim3, vss) - 0.5*V(vddd, vss))/0.02))
+             + 8.0*(1.0 + tanh((V(trim4, vss) - 0.5*V(vddd, vss))/0.02))
+             + 16.0*(1.0 + tanh((V(trim5, vss) - 0.5*V(vddd, vss))/0.02));
+
+        // input pair, slew limited by the tail
+        vid = V(inp, inn) - vos - trim_step*(code - trim_center);
+        idiff = itail*tanh(gm*vid/itail);
+
+        // non-dominant pole, as a current of 1 A per volt on the pole node
+        I(pole, vss) <+ V(pole, vss) - idiff;
+        I(pole, vss) <+ ddt(V(pole, vss))/wp2;
+
+        // gain-boost doublet: (1 + s/wdz)/(1 + s/wdp)
+        I(lag, vss) <+ V(lag, vss) - V(pole, vss);
+        I(lag, vss) <+ ddt(V(lag, vss))/wdp;
+        iboost = V(pole, vss) + (wdp/wdz - 1.0)*(V(pole, vss) - V(lag, vss));
+
+        // differential output: current into the output resistance and the load
+        // The incremental output conductance is (1 + (vod/vknee)^(2 knee_order))/ro, so the
+        // incremental gain falls to half at vod = vknee.
+        vod = V(outp, outn);
+        I(outn, outp) <+ iboost;
+        I(outp, outn) <+ vod/ro*(1.0 + pow(vod*vod/(vknee*vknee) + 1e-30, knee_order)/(2.0*knee_order + 1.0));
+
+        // ideal common-mode hold
+        // The CMFB, the servo and the load gates are not modelled: a stiff loop holds the output
+        // common mode at vcm and moves no differential charge.
+        vocm = 0.5*(V(outp, vss) + V(outn, vss));
+        I(outp, vss) <+ 0.5*(vocm - V(vcm, vss))/rcm;
+        I(outn, vss) <+ 0.5*(vocm - V(vcm, vss))/rcm;
+
+        // port loads
+        I(inp, vss) <+ cin*ddt(V(inp, vss));
+        I(inn, vss) <+ cin*ddt(V(inn, vss));
+        I(outp, vss) <+ cout*ddt(V(outp, vss));
+        I(outn, vss) <+ cout*ddt(V(outn, vss));
+
+        // bias ports
+        I(vcmi, vss) <+ (V(vcmi, vss) - vcmi_level)/rvcmi;
+        I(ibias, vss) <+ V(ibias, vss)*10e-6/vibias;
+        I(vdda, vss) <+ idda;
+    end
+endmodule
