@@ -7,6 +7,10 @@ work="${FLOW_WORK:-$root/build/flow}"
 platform="$FLOW_HOME/platforms/ihp-sg13g2"
 results="$work/results/ihp-sg13g2/gs_phases/base"
 reports="$work/reports/ihp-sg13g2/gs_phases/base"
+layout_rules=1
+if [ "${1:-}" = "--no-drc" ]; then
+  layout_rules=0
+fi
 
 mkdir -p "$work"
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
@@ -20,6 +24,10 @@ make -C "$FLOW_HOME" \
   finish
 
 # layout rules
+if [ "$layout_rules" = 0 ]; then
+  exit 0
+fi
+
 # The kit's global density rules hold over a chip's area after its own fill, not over a
 # block, so they are switched off here and every other rule of the full deck is run.
 klayout -zz \
