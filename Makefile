@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl layout model picture stage test switch crossings clean
+.PHONY: all rtl layout model picture stage test switch crossings flow logic clean
 
 all: rtl layout model
 
@@ -39,6 +39,14 @@ doc/gs_core.png: $(BUILD)/gds/gs_core.gds layout/plot.py
 stage: rtl
 	$(SIGNOFF) sim $(CONFIG) stage --corner tt --out $(BUILD)/stage
 
+# gs_phases through the stock OpenROAD flow into build/flow, with its slack and violations
+flow:
+	python3 -m logic.flow --work $(BUILD)/flow
+
+# the phase generator's Icarus benches, reset test and model run
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --out $(BUILD)/logic
+
 # the test command: product code tests, then the sign-off of every configuration
 test: rtl layout model
 	python3 -m pytest -q tests
@@ -59,4 +67,4 @@ crossings: rtl layout model
 	python3 -m doc.crossings --jobs 4
 
 clean:
-	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/model $(BUILD)/stage $(BUILD)/switch_*
+	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/model $(BUILD)/stage $(BUILD)/switch_* $(BUILD)/flow $(BUILD)/logic

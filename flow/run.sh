@@ -3,7 +3,11 @@
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${FLOW_WORK:-$root/build/flow}"
-: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow directory}"
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "flow: no ORFS flow in $FLOW_HOME" >&2
+  exit 1
+fi
 platform="$FLOW_HOME/platforms/ihp-sg13g2"
 results="$work/results/ihp-sg13g2/gs_phases/base"
 reports="$work/reports/ihp-sg13g2/gs_phases/base"

@@ -1,0 +1,44 @@
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from tests.helpers import ROOT
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+RTL = ROOT / "rtl/gs_phases.sv"
+
+
+def run_bench(tmp_path, rtl_text, bench, figure):
+    rtl = tmp_path / "gs_phases.sv"
+    rtl.write_text(rtl_text)
+    image = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(rtl), str(ROOT / bench)], check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    values = re.findall(rf"^{figure} = (\d+)$", done.stdout, re.MULTILINE)
+    assert len(values) == 1
+    return int(values[0])
+
+
+def test_rtl_passes_both_benches(tmp_path):
+    assert run_bench(tmp_path, RTL.read_text(), "tests/logic/gs_phases_tb.sv", "failures") == 0
+    assert run_bench(tmp_path, RTL.read_text(), "tests/logic/gs_phases_reset_tb.sv", "reset_unknowns") == 0
+
+
+@pytest.mark.parametrize("slip", [
+    ("LastEarlySample = 4'd5", "LastEarlySample = 4'd6"),
+    ("FirstAmplify = 4'd8", "FirstAmplify = 4'd7"),
+    ("assign state_next = hold ? state : state + 4'd1;", "assign state_next = state + 4'd1;"),
+    ("      ph2   <= 1'b0;\n", ""),
+])
+def test_decode_and_hold_slips_fail_the_bench(tmp_path, slip):
+    text = RTL.read_text()
+    assert slip[0] in text
+    assert run_bench(tmp_path, text.replace(slip[0], slip[1]), "tests/logic/gs_phases_tb.sv", "failures") > 0
+
+
+def test_phase_left_out_of_reset_is_unknown(tmp_path):
+    text = RTL.read_text().replace("      ph2   <= 1'b0;\n", "")
+    assert run_bench(tmp_path, text, "tests/logic/gs_phases_reset_tb.sv", "reset_unknowns") > 0
