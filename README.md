@@ -194,7 +194,8 @@ note on the start-up bench's CPU time compares both.
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog for the
 phase generator's co-simulation, Python 3 with NumPy and pytest, a Python with the klayout module
 for the layout (named by $PYTHON_EXE, python3 by default), and `signoff`, the sign-off
-command installed on the machine. signoff judges every row of the specification; only a run
+command installed on the machine. The phase generator goes through the kit's stock OpenROAD flow
+(ORFS under $FLOW_HOME, /opt/orfs/flow by default) with Yosys, OpenROAD and KLayout. signoff judges every row of the specification; only a run
 whose last line is SIGNOFF PASS is signed off.
 
 The main job, the gain-of-2 stage clocked by gs_phases through the drivers at tt, printing its
@@ -205,6 +206,12 @@ figures:
 The tests (pytest of the product code, then the sign-off of every configuration in signoff/):
 
     python3 -m pip install numpy pytest && make test
+
+`make flow` takes gs_phases from RTL to a routed and checked layout in build/flow and prints
+its worst setup and hold slack over the slow and fast corners and its violations (DRC, detailed
+routing and antenna). `make logic` runs the logic bench: the self-checking Icarus testbench and the
+reset test, each on the RTL and on the routed netlist, and the gain-of-2 stage around the OTA's
+Verilog-A model clocked by gs_phases in ngspice.
 
 `make layout` draws the core into build/gds/gs_core.gds, and `make picture` renders it into
 doc/gs_core.png. `make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot.
@@ -220,9 +227,11 @@ After a sign-off run, `python3 -m doc.results_table build/signoff/gonfalon_swing
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the two levels above (gs_analog, gonfalon_swing) |
 | rtl/ | gs_phases, the phase generator |
+| flow/ | the ORFS configuration, constraints and run script of gs_phases |
+| logic/ | the logic and flow benches: Icarus runs, the model run's measurement and the flow's report reader |
 | layout/ | the klayout.db script that draws gs_core, and the script for its picture |
 | benches/ | ngspice decks, and in fixtures/ the stage, the static and clocked testbenches |
 | measure/, trim/ | post-processing of the benches, and the production trim procedure |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the crossings record, the scripts that write both tables, and notes on each design failure met so far |
-| tests/ | pytest of the measurements, the trim procedure and the table scripts; planted faults in tests/faults/ |
+| tests/ | pytest of the measurements, the trim procedure, the logic and flow readers and the table scripts; the SystemVerilog testbenches in tests/logic/; planted faults in tests/faults/ |
