@@ -10,13 +10,13 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
 
     // small signal
     parameter real gain_db = 80.0 from (0:200);         // DC differential gain
-    parameter real gm = 3.0e-3 from (0:inf);            // differential transconductance (A/V)
+    parameter real gm = 3.0e-3 from (0:inf);            // transconductance of one input device (A/V)
     parameter real fp2 = 600e6 from (0:inf);            // non-dominant pole (Hz)
     parameter real fdoublet_pole = 20e6 from (0:inf);   // gain-boost doublet, pole (Hz)
     parameter real fdoublet_zero = 20e6 from (0:inf);   // gain-boost doublet, zero (Hz)
 
     // large signal
-    parameter real itail = 200e-6 from (0:inf);         // tail current, the slew limit of the differential current (A)
+    parameter real itail = 200e-6 from (0:inf);         // tail current (A)
     parameter real vknee = 0.6 from (0:inf);            // differential output where the incremental gain is 6 dB down (V)
     parameter real knee_order = 2.0 from [1:20];        // sharpness of the gain compression
     parameter real vos = 0.0;                           // input offset at the trim code below (V)
@@ -36,7 +36,7 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
 
     analog begin
         a0 = pow(10.0, gain_db/20.0);
-        ro = a0/gm;
+        ro = 2.0*a0/gm;
         wp2 = `M_TWO_PI*fp2;
         wdp = `M_TWO_PI*fdoublet_pole;
         wdz = `M_TWO_PI*fdoublet_zero;
@@ -51,8 +51,9 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
              + 16.0*(1.0 + tanh((V(trim5, vss) - 0.5*V(vddd, vss))/0.02));
 
         // input pair, slew limited by the tail
+        // Each output receives half the difference of the pair's currents, at most itail/2.
         vid = V(inp, inn) - vos - trim_step*(code - trim_center);
-        idiff = itail*tanh(gm*vid/itail);
+        idiff = 0.5*itail*tanh(gm*vid/itail);
 
         // non-dominant pole, as a current of 1 A per volt on the pole node
         I(pole, vss) <+ V(pole, vss) - idiff;

@@ -1,0 +1,1 @@
+"""Verilog-A model of the OTA: parameter extraction and its bench."""
