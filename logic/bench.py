@@ -15,7 +15,6 @@ RESET_BENCH = ROOT / "tests/logic/gs_phases_reset_tb.sv"
 MODEL_BODY = ROOT / "benches/logic_model.sp"
 MODEL_CYCLES = 7
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-TOP_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2")
 COSIM_PATH = '"$ROOT/build/rtl/gs_phases.vvp"'
 INCLUDE = re.compile(r"""^(\s*\.include\s+)(\S+)\s*$""", re.IGNORECASE)
 SPICE_FAILURE = re.compile(r"\berror\b|aborted|singular matrix|timestep too small", re.IGNORECASE)
@@ -84,24 +83,6 @@ def routed_netlist(work):
     return path
 
 
-def kit_subcircuits(names, skip):
-    """The kit's SPICE of the named cells that the netlist does not already hold."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise BenchError(f"{library}: {error.strerror}") from None
-    blocks = []
-    for name in names:
-        if re.search(rf"^\.subckt\s+{name}\s", skip, re.MULTILINE | re.IGNORECASE):
-            continue
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if not match:
-            raise BenchError(f"the kit's SPICE has no {name}")
-        blocks.append(match.group(0))
-    return "\n".join(blocks) + "\n"
-
-
 def kit_osdi(header):
     match = re.search(r"^\s*\.lib\s+(\S+)", header, re.MULTILINE | re.IGNORECASE)
     if not match or "libs.tech" not in Path(match.group(1)).parts:
@@ -140,7 +121,6 @@ def run_model(work, header, cells):
     if top.count(COSIM_PATH) != 1:
         raise BenchError(f"the top level does not load {COSIM_PATH} exactly once")
     (model_dir / "gonfalon_swing.sp").write_text(top.replace(COSIM_PATH, f'"{cosim}"'))
-    (model_dir / "top_cells.spice").write_text(kit_subcircuits(TOP_CELLS, cells.read_text()))
 
     # The top level instantiates gs_analog, so it gets the model in its place here.
     ports = ("vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5 "
@@ -149,7 +129,6 @@ def run_model(work, header, cells):
         "* logic_model: gs_phases clocking the gain-of-2 stage around the OTA model",
         f".include {header}",
         f".include {cells}",
-        f".include {model_dir / 'top_cells.spice'}",
         f".include {ROOT / 'model/gs_analog_model.sp'}",
         f".subckt gs_analog {ports}",
         f"xmodel {ports} gs_analog_model",
