@@ -4,6 +4,7 @@ import subprocess
 
 import pytest
 
+from logic.bench import BenchError, count
 from tests.helpers import ROOT
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -42,3 +43,13 @@ def test_decode_and_hold_slips_fail_the_bench(tmp_path, slip):
 def test_phase_left_out_of_reset_is_unknown(tmp_path):
     text = RTL.read_text().replace("      ph2   <= 1'b0;\n", "")
     assert run_bench(tmp_path, text, "tests/logic/gs_phases_reset_tb.sv", "reset_unknowns") > 0
+
+
+def test_bench_count_needs_exactly_one_line():
+    assert count("FAIL 4000: ph1e decoded wrong\nfailures = 3\n", "failures", "rtl") == 3
+    with pytest.raises(BenchError):
+        count("FAIL 4000: ph1e decoded wrong\n", "failures", "rtl")
+    with pytest.raises(BenchError):
+        count("failures = 0\nfailures = 2\n", "failures", "rtl")
+    with pytest.raises(BenchError):
+        count("failures = x\n", "failures", "rtl")

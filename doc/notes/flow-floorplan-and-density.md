@@ -15,7 +15,7 @@ die. These rules hold over a chip's area after its fill, not over a block that t
 The flow script therefore runs the kit flow's full deck (sg13g2_maximal) with its density switch
 off, and every other rule of that deck is counted. The run that closed the rows (flow bench,
 signoff sim) gave no marker, no detailed-routing violation and no antenna violation, with a worst
-setup slack of 1.784 ns (slow) and a worst hold slack of 0.150 ns (fast), 5 % derate on both.
+setup slack of 1.757 ns (slow) and a worst hold slack of 0.150 ns (fast), 5 % derate on both.
 
 The hold repair put a delay cell on each of hold and rst_n, because the inputs are budgeted from
 the ideal clock edge (0 ns minimum input delay) while the registers see 0.13 ns (fast) to 0.29 ns (slow) of clock
