@@ -56,7 +56,7 @@ The plan was read by reviewers who took no part in it, with only the requirement
      - A decoded binary count glitches at 7 to 8 and 15 to 0, and a ph1e pulse at the start of ph2 corrupts the sample.
      - medium
      - Each phase is its own flop, loaded from the decode of the next state.
-     - tests/logic/gs_phases_tb.sv (run by hand in Icarus). The stage bench fails on a gap under 2 ns at the switch gates.
+     - The logic bench fails when a phase output of the routed netlist is not buffered straight from a flop of its own, on any overlap in Icarus (RTL and routed netlist), and on an overlap or a gap under 2 ns at the switch gates of its model run. The stage bench fails on a gap under 2 ns at the switch gates.
    * - R10
      - Taking the final value at the end of ph2 lets a slow stage pass, and the band is 7.6 time constants, not 6.9.
      - medium
