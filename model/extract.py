@@ -63,10 +63,16 @@ def read_columns(path, count):
 # open-loop response
 
 def response(theta, omega):
-    """A0 (1 + s/wz) / ((1 + s/w1) (1 + s/w2) (1 + s/wp)) for theta = log of (A0, w1, w2, wz, wp)."""
-    a0, w1, w2, wz, wp = np.exp(theta)
+    """A0 (1 + s/wz1) (1 + s/wz2) ... / ((1 + s/w1) (1 + s/w2) (1 + s/wp1) (1 + s/wp2) ...).
+
+    theta is the log of (A0, w1, w2, wz1, wp1, wz2, wp2, ...), one zero and pole for each doublet.
+    """
+    values = np.exp(theta)
     s = 1j * omega
-    return a0 * (1 + s / wz) / ((1 + s / w1) * (1 + s / w2) * (1 + s / wp))
+    result = values[0] / ((1 + s / values[1]) * (1 + s / values[2]))
+    for zero, pole in zip(values[3::2], values[4::2]):
+        result = result * (1 + s / zero) / (1 + s / pole)
+    return result
 
 
 def _residual(theta, omega, gain):

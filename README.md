@@ -189,10 +189,52 @@ the 200 CPU minutes that a 2-core machine allows in 120 minutes. The clocked ben
 ngspice's default trtol of 7, which ngspice lowers to 1 whenever XSPICE devices are present; the
 note on the start-up bench's CPU time compares both.
 
+## The Verilog-A model
+
+model/gs_ota.va models the whole of gs_analog but the clock drivers: the input pair as a tanh
+limited by the tail current, a differential output resistance for the DC gain, the dominant pole
+from that resistance and the load, a non-dominant pole and the gain-boost doublet, gain
+compression toward the ends of the swing, the input and output capacitances, the offset and the
+trim code's step, vcmi and the ibias input. The output common mode is held at vcm by an ideal,
+stiff loop: the CMFB, the servo and the load gates are not modelled. `make model` compiles it with
+OpenVAF into build/model/gs_ota.osdi. model/gs_analog_model.sp wraps it with the real clock
+drivers in a subcircuit with the ports of gs_analog, so that a deck can define gs_analog as the
+model and run the clocked fixtures unchanged.
+
+The model bench (python3 -m model.bench) extracts every parameter at its corner from the
+transistors (.op, .dc and .ac runs of the static fixture), fits the open-loop response, and then
+runs the settle deck with the model and with the transistors. It also records the THD of the stage
+with the model from a coherent record: 32 conversions, 7 input cycles (3.5 MHz, 1 Vpp differential
+out), one sample 0.2 ns before every fall of ph2, rectangular window, harmonics 2 to 9. The record
+runs at ngspice's default reltol with a 500 ps step cap, which gave a distortion floor near -86 dB
+at tt with the model (-109 dB at reltol 1e-4 and 200 ps, at twice the CPU time).
+
+Extracted parameters (signoff sim, model bench, extracted core with the other blocks as schematics):
+
+| corner | gain (dB) | gm (mS) | tail (uA) | dominant pole (kHz) | non-dominant pole (GHz) | doublet zero, pole (MHz) | knee (V), order | cout (fF) | UGF model / transistors (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 87.1 | 4.80 | 596 | 14.0 | 2.49 | 429, 618 | 0.581, 3.28 | 1033 | 354 / 380 |
+| ss_cold | 89.1 | 4.97 | 531 | 11.3 | 2.45 | 412, 565 | 0.529, 2.68 | 952 | 357 / 384 |
+| ss_hot | 81.1 | 3.83 | 562 | 19.3 | 2.20 | 269, 423 | 0.440, 2.38 | 1294 | 255 / 276 |
+| ff_cold | 90.2 | 5.68 | 640 | 13.2 | 2.87 | 575, 761 | 0.619, 4.32 | 886 | 460 / 489 |
+| ff_hot | 81.9 | 4.29 | 656 | 22.8 | 2.46 | 312, 471 | 0.486, 3.35 | 1173 | 335 / 361 |
+
+| corner | settling, model (ns) | settling, transistors (ns) | error | THD (dB) | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 12.66 | 11.32 | +11.8 % | -86.5 | 285 |
+| ss_cold | 12.86 | 12.33 | +4.3 % | -88.4 | 278 |
+| ss_hot | 18.84 | 22.86 | -17.6 % | -86.9 | 334 |
+| ff_cold | 9.40 | 8.40 | +11.9 % | -101.5 | 341 |
+| ff_hot | 14.39 | 13.19 | +9.1 % | -96.4 | 403 |
+
+The row model_settling takes the magnitude of the error. At ss_hot the transistors creep into the
+band while the clock is held in ph2 and the output common mode drifts, which the model's ideal
+common-mode hold cannot show (doc/notes/model-settling-ss-hot.md), so the row is on the pending list.
+
 ## Setting up
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog for the
-phase generator's co-simulation, Python 3 with NumPy and pytest, a Python with the klayout module
+phase generator's co-simulation, Python 3 with NumPy and pytest, OpenVAF for the Verilog-A model, a Python with the klayout module
 for the layout (named by $PYTHON_EXE, python3 by default), and `signoff`, the sign-off
 command installed on the machine. signoff judges every row of the specification; only a run
 whose last line is SIGNOFF PASS is signed off.
@@ -223,6 +265,7 @@ After a sign-off run, `python3 -m doc.results_table build/signoff/gonfalon_swing
 | layout/ | the klayout.db script that draws gs_core, and the script for its picture |
 | benches/ | ngspice decks, and in fixtures/ the stage, the static and clocked testbenches |
 | measure/, trim/ | post-processing of the benches, and the production trim procedure |
+| model/ | the Verilog-A model of the OTA, its subcircuit, and the model bench with its extraction and THD |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the crossings record, the scripts that write both tables, and notes on each design failure met so far |
 | tests/ | pytest of the measurements, the trim procedure and the table scripts; planted faults in tests/faults/ |
