@@ -1,13 +1,13 @@
 * gs_analog_model: gs_analog with the OTA as its Verilog-A model and the clock drivers as transistors
 
-* The deck loads build/model/gs_ota.osdi (osdi in .control or pre_osdi in .spiceinit) and
-* includes gs_clock_drivers. The defaults are rough typical values; the model bench passes
-* every parameter from its own extraction at the corner.
+* The deck loads build/model/gs_ota.osdi before its netlist is read (osdi in .spiceinit) and
+* includes gs_clock_drivers. The defaults are the values extracted at tt, rounded. The model
+* bench passes every parameter from its own extraction at the corner.
 .subckt gs_analog_model vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5
 + ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n
-+ params: gain_db=80 gm=3m fp2=600meg fdoublet_pole=20meg fdoublet_zero=20meg itail=200u
-+ vknee=0.6 knee_order=2 vos=0 trim_center=32 trim_step=0.5m cin=200f cout=100f
-+ vcmi_level=0.45 rvcmi=5k vibias=0.5 rcm=10 idda=400u
++ params: gain_db=87 gm=4.8m fp2=2.5g fdoublet_pole=620meg fdoublet_zero=430meg itail=600u
++ vknee=0.58 knee_order=3.3 vos=0 trim_center=32 trim_step=0.45m cin=100f cout=1p
++ vcmi_level=0.42 rvcmi=2.7k vibias=0.42 rcm=10 idda=1.28m
 
 * OTA, bias and common-mode hold
 Nota vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5 gs_ota_card

@@ -9,28 +9,28 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
     electrical pole, lag;
 
     // small signal
-    parameter real gain_db = 80.0 from (0:200);         // DC differential gain
-    parameter real gm = 3.0e-3 from (0:inf);            // transconductance of one input device (A/V)
-    parameter real fp2 = 600e6 from (0:inf);            // non-dominant pole (Hz)
-    parameter real fdoublet_pole = 20e6 from (0:inf);   // gain-boost doublet, pole (Hz)
-    parameter real fdoublet_zero = 20e6 from (0:inf);   // gain-boost doublet, zero (Hz)
+    parameter real gain_db = 87.0 from (0:200);         // DC differential gain
+    parameter real gm = 4.8e-3 from (0:inf);            // transconductance of one input device (A/V)
+    parameter real fp2 = 2.5e9 from (0:inf);            // non-dominant pole (Hz)
+    parameter real fdoublet_pole = 620e6 from (0:inf);  // gain-boost doublet, pole (Hz)
+    parameter real fdoublet_zero = 430e6 from (0:inf);  // gain-boost doublet, zero (Hz)
 
     // large signal
-    parameter real itail = 200e-6 from (0:inf);         // tail current (A)
-    parameter real vknee = 0.6 from (0:inf);            // differential output where the incremental gain is 6 dB down (V)
-    parameter real knee_order = 2.0 from [1:20];        // sharpness of the gain compression
+    parameter real itail = 600e-6 from (0:inf);         // tail current (A)
+    parameter real vknee = 0.58 from (0:inf);           // differential output where the incremental gain is 6 dB down (V)
+    parameter real knee_order = 3.3 from [1:20];        // sharpness of the gain compression
     parameter real vos = 0.0;                           // input offset at the trim code below (V)
     parameter real trim_center = 32.0;                  // trim code at which vos was taken
-    parameter real trim_step = 0.5e-3;                  // offset per trim code (V)
+    parameter real trim_step = 0.45e-3;                 // offset per trim code (V)
 
     // ports
-    parameter real cin = 200e-15 from [0:inf);          // input capacitance, each input to vss (F)
-    parameter real cout = 100e-15 from [0:inf);         // output capacitance, each output to vss (F)
-    parameter real vcmi_level = 0.45 from [0:inf);      // input common-mode level at the vcmi port (V)
-    parameter real rvcmi = 5e3 from (0:inf);            // source resistance of vcmi (Ohm)
-    parameter real vibias = 0.5 from [0:inf);           // level of the ibias input at 10 uA (V)
+    parameter real cin = 100e-15 from [0:inf);          // input capacitance, each input to vss (F)
+    parameter real cout = 1.0e-12 from [0:inf);         // output capacitance, each output to vss (F)
+    parameter real vcmi_level = 0.42 from [0:inf);      // input common-mode level at the vcmi port (V)
+    parameter real rvcmi = 2.7e3 from (0:inf);          // source resistance of vcmi (Ohm)
+    parameter real vibias = 0.42 from [0:inf);          // level of the ibias input at 10 uA (V)
     parameter real rcm = 10.0 from (0:inf);             // common-mode hold, resistance of the stiff loop (Ohm)
-    parameter real idda = 400e-6 from [0:inf);          // analog supply current (A)
+    parameter real idda = 1.28e-3 from [0:inf);         // analog supply current (A)
 
     real a0, ro, wp2, wdp, wdz, vid, code, idiff, iboost, vod, vocm;
 
