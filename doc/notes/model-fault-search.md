@@ -35,3 +35,9 @@ So model_settling catches this slip at ff_hot, but the fault names the gain row.
 at every corner without the patch, while model_settling is still missed at ss_hot, and the ac
 bench makes the fault check's five reruns cost about two CPU minutes instead of about thirty.
 Once model_settling passes at every corner, a second fault entry with the same patch can name it.
+
+`signoff run --only faults` ran the patched gain row at the five corners: 80.8 dB (tt), 84.0 dB
+(ss_cold), 27.7 dB (ss_hot) and 70.2 dB (ff_hot), and at ff_cold the operating point gave
+84.2 dB but a later sweep of the ac bench stopped with "timestep too small", so that run gave no
+value. The check's rerun of the unpatched rows was stopped before it ended, so this record does not
+show the fault check's verdict.
