@@ -7,6 +7,9 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 
+* the slow loops start at this corner's static levels
+.include fixtures/static_start.sp
+
 * -0.125 V until the amplify phase of conversion 7, then +0.125 V for conversion 8
 Vin vin 0 pwl(0 -0.125 494.22n -0.125 494.27n 0.125)
 

@@ -218,9 +218,11 @@ def settling(bench, parameters):
     settle_deck = ROOT / "benches" / "settle.sp"
     gs_analog = (ROOT / "ip" / "gs_analog.sp").resolve()
     top = (ROOT / "ip" / "gonfalon_swing.sp").resolve()
+    # The static start closes the transistors' servo and CMFB nodes, which the model has not.
+    static_start = (ROOT / "benches" / "fixtures" / "static_start.sp").resolve()
 
     bench.run("model_settle", "gonfalon_swing settle, model",
-              bench.model_lines(parameters) + read_body(settle_deck, drop=(gs_analog, top)))
+              bench.model_lines(parameters) + read_body(settle_deck, drop=(gs_analog, top, static_start)))
     try:
         t_model, final_model = settle_time(*_settle_record(bench, "model"))
     except MeasureError as error:

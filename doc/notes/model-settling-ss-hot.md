@@ -35,3 +35,14 @@ the notch and peak that the transistors' response has between 100 and 300 MHz.
 The row stays on the pending list with these figures. A fix in the model would need a
 common-mode loop of its own, with the CMFB's capacitive hold in ph2 and the load's current
 imbalance that drives the drift, and a compression that follows each output's level.
+
+## The settle bench from static levels
+
+The common mode of 0.538 V at the start of the held ph2 is not the circuit's settled state. The
+settle bench started its slow loops from nothing, and 480 ns of conversions leave the servo far
+from its settled level at ss_hot, so the drift above was the servo and the CMFB still on their way.
+The stage bench has started from the corner's static levels for some time (benches/fixtures/static_start.sp),
+and the settle bench now includes the same start. The model's run of the same deck leaves that
+include out, because the model has no servo or CMFB nodes to hold. The settle bench then gives
+17.96 ns at ss_hot (was 22.86 ns) and 11.85 ns at tt (was 11.32 ns) (signoff sim, settle bench,
+extracted core).
