@@ -56,6 +56,23 @@ def test_clamps_at_the_ends(raw, step, code):
     assert all(0 <= measured <= 63 for measured in part.calls)
 
 
+@pytest.mark.parametrize("readings, code", [({41: 0.30, 42: -0.20, 43: 0.10}, 43), ({41: 0.10, 42: -0.20, 43: 0.30}, 41),
+                                            ({41: 0.25, 42: -0.05, 43: 0.25}, 42), ({41: -0.15, 42: 0.15, 43: 0.9}, 42)])
+def test_best_of_three_in_either_order(readings, code):
+    # The benches take a simulated part as it comes, so the procedure keeps the best code even
+    # where the readings do not follow the step. The computed code 42 wins the tie of the last case.
+    result = trim({31: 4.21, 32: 3.83, **readings}.__getitem__)
+    assert result.code == code
+    assert result.offset_mv == readings[code]
+
+
+def test_part_out_of_trim_is_reported():
+    # the sign-off row judges the residual, so the procedure returns it
+    result = trim(linear_part(20.0, -0.38), -0.38)
+    assert result.code == 63
+    assert result.offset_mv == pytest.approx(20.0 - 31.5 * 0.38, abs=1e-12)
+
+
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), 500.0, -100.5, "1.0", None, True])
 def test_bad_reading_raises(bad):
     def measure(code):

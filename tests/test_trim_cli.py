@@ -1,10 +1,11 @@
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from trim.cli import advise, main, parse_readings
+from trim.cli import RESIDUAL_MAX_MV, advise, main, parse_readings
 from trim.procedure import TrimError, trim
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,10 +46,11 @@ def test_next_codes_skip_codes_read_already_and_the_ends(raw, codes):
     assert advise({31: measure(31), 32: measure(32)})[2] == codes
 
 
-@pytest.mark.parametrize("readings, code", [({41: 0.30, 42: -0.20, 43: 0.10}, 43), ({41: 0.10, 42: -0.20, 43: 0.30}, 41),
-                                            ({41: 0.25, 42: -0.05, 43: 0.25}, 42), ({41: -0.15, 42: 0.15, 43: 0.9}, 42)])
+@pytest.mark.parametrize("readings, code", [({41: 0.75, 42: 0.40, 43: 0.05}, 43), ({41: -0.05, 42: -0.40, 43: -0.75}, 41),
+                                            ({41: 0.30, 42: -0.05, 43: -0.30}, 42), ({41: 0.19, 42: -0.19, 43: -0.57}, 42),
+                                            ({41: 0.57, 42: 0.19, 43: -0.19}, 42)])
 def test_best_of_three_in_either_order(readings, code):
-    # the computed code 42 wins the tie of the last case
+    # the computed code 42 wins the ties of the last two cases
     kind, result = advise({31: 4.21, 32: 3.83, **readings})
     assert kind == "done"
     assert result.code == code
@@ -67,11 +69,20 @@ def test_same_answer_as_the_bench_procedure():
                                                ("x=4.2", "not a reading"), ("31=4.2=1", "not a number"),
                                                ("31=4,2", "not a number"), ("31=", "not a reading"),
                                                ("-1=4.2", "not a reading"), ("64=4.2", "outside 0 to 63"),
-                                               ("31=nan", "code 31"), ("31=150", "beyond 100 mV"),
+                                               ("31=nan", "not a number"), ("31=inf", "not a number"),
+                                               ("31=4_2", "not a number"), ("31=0x1p2", "not a number"),
+                                               ("31=\u0664.2", "not a number"), ("\u0663\u0661=4.2", "not a reading"),
+                                               ("31=150", "beyond 100 mV"), ("31=1e3", "beyond 100 mV"),
                                                ("31.5=4.2", "not a reading")])
 def test_garbled_reading(argument, message):
     with pytest.raises(TrimError, match=message):
         parse_readings([argument])
+
+
+@pytest.mark.parametrize("text, value", [("4.21", 4.21), ("-4.21", -4.21), ("+.5", 0.5), ("4.", 4.0),
+                                         ("-3.8e-1", -0.38), ("0", 0.0)])
+def test_number_forms(text, value):
+    assert parse_readings([f"31={text}"]) == {31: value}
 
 
 def test_code_twice():
@@ -87,6 +98,36 @@ def test_code_twice():
 def test_missing_or_wrong_codes(readings, message):
     with pytest.raises(TrimError, match=message):
         advise(readings)
+
+
+@pytest.mark.parametrize("readings, step, message", [
+    ({31: 4.0, 32: 4.38}, -0.38, "codes 31 and 32"),
+    ({31: 4.21, 32: 3.83}, 0.38, "codes 31 and 32"),
+    ({31: 4.21, 32: -3.83}, -0.38, "codes 31 and 32"),
+    ({31: 4.21, 32: 4.15}, -0.38, "codes 31 and 32"),
+    ({31: 4.21, 32: 3.83, 41: 0.29, 42: -0.12, 43: 0.25}, -0.38, "codes 42 and 43"),
+    ({31: 4.21, 32: 3.83, 41: 0.29, 42: -0.12, 43: -3.0}, -0.38, "codes 42 and 43"),
+    ({31: 4.21, 32: 3.83, 41: 0.29, 42: 0.27, 43: -0.47}, -0.38, "codes 41 and 42")])
+def test_readings_against_the_step(readings, step, message):
+    with pytest.raises(TrimError, match=message):
+        advise(readings, step)
+
+
+@pytest.mark.parametrize("carry, passes", [(-0.38 * 0.31, True), (-0.38 * 2.99, True), (-0.38 * 0.29, False),
+                                           (-0.38 * 3.01, False), (0.0, False)])
+def test_major_carry_bounds(carry, passes):
+    readings = {31: 4.21, 32: 4.21 + carry}
+    if passes:
+        assert advise(readings)[0] == "measure"
+    else:
+        with pytest.raises(TrimError, match="steps"):
+            advise(readings)
+
+
+def test_residual_limit_is_the_specification_row():
+    limits = tomllib.loads((ROOT / "signoff" / "gonfalon_swing.limits.toml").read_text())
+    row = next(row for row in limits["spec"] if row["name"] == "offset_trimmed")
+    assert (row["min"], row["max"]) == (-RESIDUAL_MAX_MV, RESIDUAL_MAX_MV)
 
 
 # command line
@@ -105,7 +146,7 @@ def test_command_chosen_code():
 
 
 def test_command_step():
-    done, figures = run("31=4.21", "32=3.83", "--step-mv", "0.38")
+    done, figures = run("31=3.83", "32=4.21", "--step-mv", "0.38")
     assert done.returncode == 0, done.stderr
     assert figures["measure"] == "20 21 22"
 
@@ -119,6 +160,37 @@ def test_command_fails(arguments, message):
     assert done.returncode == 1
     assert message in done.stderr
     assert figures == {}
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["31=4.0", "32=4.38", "43=8.56", "42=8.18", "44=8.94"], "codes 31 and 32"),
+    (["31=4.21", "32=-3.83", "33=-4.21"], "codes 31 and 32"),
+    (["31=4.21", "32=3.83", "21=8.2", "20=8.6", "22=7.8", "--step-mv", "0.38"], "codes 31 and 32"),
+    (["31=15", "32=14.62", "63=3.2", "62=3.6"], "part out of trim"),
+    (["31=4_2", "32=3.83"], "not a number"),
+    (["31=4.21", "32=3.83", "41=0.29", "42=-0.12", "43=0.25"], "codes 42 and 43"),
+    (["31=4.21", "32=3.83", "41=1.3", "42=0.41", "43=-0.5"], "part out of trim"),
+    (["31=4.21", "32=3.83", "--step-mv", "0.1"], "step-mv"),
+    (["31=4.21", "32=3.83", "--step-mv", "-1.5"], "step-mv"),
+    (["31=4.21", "32=3.83", "--step-mv", "nan"], "step-mv")])
+def test_command_stops_a_bad_part_or_bad_readings(arguments, message):
+    done, figures = run(*arguments)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert figures == {}
+
+
+def test_command_residual_at_the_limit_passes():
+    done, figures = run("31=4.21", "32=3.83", "41=1.3", "42=0.4", "43=-0.5")
+    assert done.returncode == 0, done.stderr
+    assert figures["code"] == "42"
+    assert float(figures["residual_mv"]) == 0.4
+
+
+@pytest.mark.parametrize("step", ["-0.15", "1.0", "-0.45"])
+def test_command_step_range(step):
+    done, _ = run("31=4.21", f"32={4.21 + float(step):.4f}", "--step-mv", step)
+    assert done.returncode == 0, done.stderr
 
 
 def test_command_without_readings_fails():

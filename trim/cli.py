@@ -5,9 +5,21 @@ import math
 import re
 import sys
 
-from trim.procedure import CODE_MAX, CODE_MIN, STEP_MV, TrimError, check_reading, plan, trim
+from trim.procedure import CODE_MAX, CODE_MIN, STEP_MV, TrimError, check_reading, check_step, plan, trim
 
-READING = re.compile(r"^\s*(\d+)\s*=\s*(\S+)\s*$")
+READING = re.compile(r"^\s*([0-9]+)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$")
+
+# offset after trim at 1.2 V and 27 C
+RESIDUAL_MAX_MV = 0.4
+
+# a characterized lot's step, within about 2.5 times the nominal 0.38 mV either way
+STEP_RANGE_MV = (0.15, 1.0)
+
+# Each code must move the offset by 0.3 to 3 steps in the step's direction. This is wide enough
+# for the DNL of the major carry (31 to 32), and it stops swapped or mistyped readings and a
+# wrong --step-mv, which would otherwise pick a code far from the best one without a word.
+SLOPE_RANGE = (0.3, 3.0)
 
 
 def parse_readings(arguments):
@@ -22,19 +34,38 @@ def parse_readings(arguments):
             raise TrimError(f"{argument!r}: code {code} is outside {CODE_MIN} to {CODE_MAX}")
         if code in readings:
             raise TrimError(f"code {code} is given twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TrimError(f"{argument!r}: {match.group(2)!r} is not a number of millivolts") from None
-        readings[code] = check_reading(code, value)
+        # float() alone would take 4_2, nan or non-ASCII digits
+        if not NUMBER.match(match.group(2)):
+            raise TrimError(f"{argument!r}: {match.group(2)!r} is not a number of millivolts")
+        readings[code] = check_reading(code, float(match.group(2)))
     return readings
+
+
+def check_step_range(step_mv):
+    low, high = STEP_RANGE_MV
+    if not math.isfinite(step_mv) or not low <= abs(step_mv) <= high:
+        raise TrimError(f"--step-mv must be {low:g} to {high:g} mV in size (either sign), not {step_mv:g}")
+    return step_mv
+
+
+def check_slope(readings, lower, step_mv):
+    """Stop unless the offset moves from code lower to lower + 1 by about one step, in its direction."""
+    change = readings[lower + 1] - readings[lower]
+    steps = change / step_mv
+    low, high = SLOPE_RANGE
+    if not low <= steps <= high:
+        raise TrimError(f"codes {lower} and {lower + 1} read {readings[lower]:g} and {readings[lower + 1]:g} mV, "
+                        f"a change of {change:+g} mV against a step of {step_mv:+g} mV ({steps:.2g} steps, "
+                        f"expected {low:g} to {high:g}), so the readings or the step are wrong")
 
 
 def advise(readings, step_mv=STEP_MV):
     """Return ('measure', raw_mv, codes) while readings are missing, else ('done', result)."""
+    step_mv = check_step(step_mv)
     missing = [code for code in (31, 32) if code not in readings]
     if missing:
         raise TrimError("readings at codes 31 and 32 come first, missing " + " and ".join(map(str, missing)))
+    check_slope(readings, 31, step_mv)
 
     raw, candidates = plan(readings[31], readings[32], step_mv)
     expected = {31, 32} | set(candidates)
@@ -51,6 +82,8 @@ def advise(readings, step_mv=STEP_MV):
         raise TrimError(f"codes {' '.join(map(str, candidates))} are measured together, missing "
                         + " ".join(map(str, pending)))
 
+    for lower in sorted(candidates)[:-1]:
+        check_slope(readings, lower, step_mv)
     return "done", trim(readings.__getitem__, step_mv)
 
 
@@ -63,9 +96,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not math.isfinite(args.step_mv) or args.step_mv == 0:
-            raise TrimError(f"--step-mv must be a finite non-zero number, not {args.step_mv}")
-        answer = advise(parse_readings(args.readings), args.step_mv)
+        answer = advise(parse_readings(args.readings), check_step_range(args.step_mv))
+        if answer[0] == "done" and abs(answer[1].offset_mv) > RESIDUAL_MAX_MV:
+            result = answer[1]
+            raise TrimError(f"part out of trim: the best code {result.code} leaves {result.offset_mv:g} mV, over "
+                            f"{RESIDUAL_MAX_MV:g} mV (untrimmed offset {result.raw_mv:.6g} mV)")
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -267,10 +267,24 @@ are measured next. Given those readings too, it prints the code to program and i
     residual_mv = -0.12
 
 Keeping the best of three makes a DNL of up to one step harmless. --step-mv sets a different step
-for a characterized lot. A garbled or missing reading, a code outside 0 to 63, a reading above
-100 mV (railed) or a reading at a code that the procedure does not ask for stops the command with
-a message and exit status 1. The sign-off's trim and trim_hold benches run the same
-procedure on simulated parts.
+for a characterized lot, from 0.15 to 1 mV in size.
+
+The command also checks the readings against the step. From code 31 to 32 (the major carry) and
+between the three final codes, the offset must move in the step's direction by 0.3 to 3 steps.
+Readings that rise where the step falls, a typing slip or a wrong --step-mv would otherwise give a
+code far from the best one. If the best residual is over the 0.4 mV allowed after trim, the part
+is out of trim, for example when its untrimmed offset is beyond the ±12 mV range:
+
+    $ python3 -m trim 31=15 32=14.62 63=3.2 62=3.6
+    trim: part out of trim: the best code 63 leaves 3.2 mV, over 0.4 mV (untrimmed offset 14.81 mV)
+
+Every such case stops the command with a message and exit status 1, as does a garbled or missing
+reading, a code outside 0 to 63, a reading above 100 mV (railed) or a reading at a code that the
+procedure does not ask for. A reading is a plain decimal number (4.21, -0.38 or 3.8e-1).
+
+The sign-off's trim and trim_hold benches run the same procedure on simulated parts without these
+checks. They print the code and its residual whatever it is, and the offset_trimmed and
+offset_held rows judge them.
 
 ## Regenerating
 
