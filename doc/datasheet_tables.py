@@ -117,12 +117,13 @@ def noise_table(noise_folder, corners):
     if not found:
         raise TableError(f"{base}: no run of the noise bench")
     figures = {corner: read_log_figures(base / corner / "run.log") for corner in found}
-    lines = ["| figure | unit | " + " | ".join(found) + " |", "|---|---|" + "---|" * len(found)]
+    lines = ["| figure | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name, words, unit in NOISE:
         missing = [corner for corner in found if name not in figures[corner]]
         if missing:
             raise TableError(f"the noise run at {missing[0]} printed no {name}")
-        lines.append(f"| {words} | {unit} | " + " | ".join(number(figures[corner][name]) for corner in found) + " |")
+        cells = [number(figures[corner][name]) if corner in figures else "no run" for corner in corners]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
     return lines
 
 

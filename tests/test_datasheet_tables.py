@@ -54,9 +54,22 @@ def test_known_tables(sheet):
     assert table_lines(text, "model")[1:] == ["| model_settling | model.settle_error_pct | % |  |  |  |",
                                               "| model_gain | model.gain_db | dB | 85.5 | 77 |  |"]
     noise = table_lines(text, "noise")
-    assert noise[0] == "| figure | unit | tt | ss_hot |"
-    assert noise[1] == "| input-referred density at 10 MHz | nV/rtHz | 1.5 | 10.25 |"
-    assert noise[-1] == "| total referred to the stage input | uV rms | 7.5 | 16.25 |"
+    assert noise[0] == "| figure | unit | tt | ss_hot | ff_cold |"
+    assert noise[1] == "| input-referred density at 10 MHz | nV/rtHz | 1.5 | 10.25 | no run |"
+    assert noise[-1] == "| total referred to the stage input | uV rms | 7.5 | 16.25 | no run |"
+
+
+def test_noise_corner_without_a_run(tmp_path):
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    noise_log(tmp_path, "tt")
+    noise_log(tmp_path, "ss_cold")
+    lines = noise_table(tmp_path, corners)
+    assert lines[0] == "| figure | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |"
+    assert len(lines) == 2 + len(NOISE)
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        assert cells[-3:] == ["no run"] * 3
+        assert "no run" not in cells[:-3]
 
 
 @pytest.mark.parametrize("order", [1, -1])
