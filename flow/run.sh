@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# gs_phases from RTL to a routed and checked layout with the stock ORFS flow, into build/flow
+# gs_phases from RTL to a routed layout with the stock ORFS flow, into build/flow, and its DRC without density rules
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${FLOW_WORK:-$root/build/flow}"

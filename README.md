@@ -259,11 +259,14 @@ On the test floor, `python3 -m trim 31=4.21 32=3.83` takes the input offsets mea
 and 32 (in mV) and prints the codes to measure next, and given those readings too it prints the
 code to program and its residual. The datasheet's Offset trim section shows an example.
 
-`make flow` takes gs_phases from RTL to a routed and checked layout in build/flow and prints
-its worst setup and hold slack over the slow and fast corners and its violations (DRC, detailed
-routing and antenna). `make logic` runs the logic bench: the self-checking Icarus testbench and the
-reset test, each on the RTL and on the routed netlist, and the gain-of-2 stage around the OTA's
-Verilog-A model clocked by gs_phases in ngspice.
+`make flow` takes gs_phases from RTL to a routed layout in build/flow and prints its worst setup
+and hold slack over the slow and fast corners and its violations (DRC, detailed routing and
+antenna). The DRC runs the kit's full deck (sg13g2_maximal) with its density rules off, that is
+the global density rules (AFil.g/g1, GFil.g, M1.j/k to M5.j/k, TM1.c/d, TM2.c/d, LBE.i) and the
+800 um tile rules (AFil.g2/g3, M1Fil.h/k to M5Fil.h/k). They apply to a chip after its fill, not
+to a 100 um block, so the chip that places gs_phases must run them. `make logic` runs the logic
+bench: the self-checking Icarus testbench and the reset test, each on the RTL and on the routed
+netlist, and the gain-of-2 stage around the OTA's Verilog-A model clocked by gs_phases in ngspice.
 
 `make layout` draws the core into build/gds/gs_core.gds, and `make picture` renders it into
 doc/gs_core.png. `make switch` characterizes the bootstrapped switch at tt, ss_cold and ff_hot.

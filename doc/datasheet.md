@@ -40,6 +40,12 @@ a common-centroid cross-quad. Every figure below simulates the drawn core's extr
 
 ![gs_core as drawn](gs_core.png)
 
+The phase generator gs_phases is placed and routed by the kit's stock OpenROAD flow, and its DRC
+runs the kit's full deck with the density rules off. These are the global Activ, GatPoly, Metal1
+to Metal5, TopMetal and LBE density rules and the 800 um tile coverage rules (AFil.g/g1,
+AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d, LBE.i). They apply
+to a chip after its fill, so the chip that places the IP must run them.
+
 ## Pins
 
 The top level is the subcircuit gonfalon_swing.
