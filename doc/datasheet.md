@@ -202,6 +202,12 @@ f_n = (pi/2) beta UGF, where beta = Cf / (Cs + Cf + Cp) is about 0.31. Cp is the
 wire and the gate of M1, and UGF is the bench's own open-loop crossing with the stage load. The
 OTA's noise reaches the stage output with the noise gain 1/beta.
 
+The band is an underestimate. The open-loop fixture loads each output with the whole of Cf
+(0.5 pF), while in the closed loop the output sees Cf in series with Cs + Cp, which is smaller. By
+hand this puts the band about 9 % low and the integrated OTA noise about 4 % low in rms. The noise
+of the ph2 return switches, which connect Cs to vcm in the amplify phase, is also left out. By hand
+it is small against the OTA's.
+
 Opening the summing switch at the end of ph1e samples a charge of kT (Cs + Cf) on each summing
 node. In ph2 Cf turns it into kT (Cs + Cf) / Cf^2 of output noise power on each side, so the
 differential output carries
@@ -254,9 +260,11 @@ The run has no figure of the model bench.
 
 The trim steers six binary-weighted current sinks (1 to 32 units) between the two NMOS cascode
 sources, so its total current and the output common mode do not move with the code. Code 31.5
-is zero trim, and each code moves the input offset by about -0.38 mV, which gives about ±12 mV
-over the 64 codes. The step follows the tail current and M1's I_D/g_m, so it grows by about a
-quarter from 27 to 105 C.
+is zero trim. The design step is -0.38 mV a code, for ±12 mV over the 64 codes, and the units
+came out larger. At 1.2 V and 27 C the sign-off run puts codes 0 and 63 at 13.4 to 14.8 mV either
+side of zero trim over 40 samples in the five process corners (rows trim_range_low and
+trim_range_high), which is a step of -0.43 to -0.47 mV. The step follows the tail current and
+M1's I_D/g_m, so it grows by about a quarter from 27 to 105 C.
 
 On the test floor the part runs at 1.2 V and 27 C, and the input offset is measured at codes 31
 and 32 first. `python3 -m trim` takes the readings in mV as CODE=MV and prints what to do next:
@@ -273,8 +281,11 @@ are measured next. Given those readings too, it prints the code to program and i
     code = 42
     residual_mv = -0.12
 
-Keeping the best of three makes a DNL of up to one step harmless. --step-mv sets a different step
-for a characterized lot, from 0.15 to 1 mV in size.
+Keeping the best of three makes a DNL of up to one step harmless. --step-mv sets the step of a
+characterized lot, from 0.15 to 1 mV in size. The default is the design step of -0.38 mV. On a
+part whose real step is -0.45 mV, the default misses the best code beyond about 2.7 mV of
+untrimmed offset and leaves more than 0.4 mV beyond about 3.4 mV, so a lot must be trimmed with
+its measured step.
 
 The command also checks the readings against the step. From code 31 to 32 (the major carry) and
 between the three final codes, the offset must move in the step's direction by 0.3 to 3 steps.
