@@ -291,7 +291,7 @@ The command also checks the readings against the step. From code 31 to 32 (the m
 between the three final codes, the offset must move in the step's direction by 0.3 to 3 steps.
 Readings that rise where the step falls, a typing slip or a wrong --step-mv would otherwise give a
 code far from the best one. If the best residual is over the 0.4 mV allowed after trim, the part
-is out of trim, for example when its untrimmed offset is beyond the ±12 mV range:
+is out of trim, for example when its untrimmed offset is beyond the trim range:
 
     $ python3 -m trim 31=15 32=14.62 63=3.2 62=3.6
     trim: part out of trim: the best code 63 leaves 3.2 mV, over 0.4 mV (untrimmed offset 14.81 mV)
