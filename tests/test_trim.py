@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from trim.bench import BenchError, assemble, parse, read_body, trim_condition
-from trim.procedure import TrimError, span, trim
+from trim.procedure import STEP_MV, TrimError, span, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -61,9 +61,18 @@ def test_clamps_at_the_ends(raw, step, code):
 def test_best_of_three_in_either_order(readings, code):
     # The benches take a simulated part as it comes, so the procedure keeps the best code even
     # where the readings do not follow the step. The computed code 42 wins the tie of the last case.
-    result = trim({31: 4.21, 32: 3.83, **readings}.__getitem__)
+    result = trim({31: 4.21, 32: 3.83, **readings}.__getitem__, -0.38)
     assert result.code == code
     assert result.offset_mv == readings[code]
+
+
+def test_default_step():
+    # 4.02 mV at the default -0.45 mV a code: 31.5 + 8.93 rounds to 40
+    part = linear_part(4.02, -0.45)
+    result = trim(part)
+    assert STEP_MV == -0.45
+    assert result.code == 40
+    assert sorted(part.calls) == [31, 32, 39, 40, 41]
 
 
 def test_part_out_of_trim_is_reported():

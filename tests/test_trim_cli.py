@@ -11,7 +11,14 @@ from trim.procedure import TrimError, trim
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# The parts below have the design's 0.38 mV step, so the tests give it; the default step is tested
+# on its own.
+PART_STEP = -0.38
+
+
 def run(*arguments):
+    if not any(argument.startswith("--step-mv") for argument in arguments) and arguments:
+        arguments = (*arguments, f"--step-mv={PART_STEP}")
     done = subprocess.run([sys.executable, "-m", "trim", *arguments], cwd=ROOT, capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     return done, figures
@@ -25,7 +32,7 @@ def part(raw_mv, step_mv):
 
 def test_next_codes():
     # 4.02 mV at -0.38 mV a code: 31.5 + 10.58 rounds to 42
-    kind, raw, codes = advise({31: 4.21, 32: 3.83})
+    kind, raw, codes = advise({31: 4.21, 32: 3.83}, PART_STEP)
     assert kind == "measure"
     assert raw == pytest.approx(4.02, abs=1e-12)
     assert codes == [41, 42, 43]
@@ -43,7 +50,7 @@ def test_next_codes_follow_offset_and_step(raw, step, codes):
 @pytest.mark.parametrize("raw, codes", [(0.0, [33]), (-0.2, [30]), (30.0, [62, 63]), (-30.0, [0, 1])])
 def test_next_codes_skip_codes_read_already_and_the_ends(raw, codes):
     measure = part(raw, -0.38)
-    assert advise({31: measure(31), 32: measure(32)})[2] == codes
+    assert advise({31: measure(31), 32: measure(32)}, PART_STEP)[2] == codes
 
 
 @pytest.mark.parametrize("readings, code", [({41: 0.75, 42: 0.40, 43: 0.05}, 43), ({41: -0.05, 42: -0.40, 43: -0.75}, 41),
@@ -51,7 +58,7 @@ def test_next_codes_skip_codes_read_already_and_the_ends(raw, codes):
                                             ({41: 0.57, 42: 0.19, 43: -0.19}, 42)])
 def test_best_of_three_in_either_order(readings, code):
     # the computed code 42 wins the ties of the last two cases
-    kind, result = advise({31: 4.21, 32: 3.83, **readings})
+    kind, result = advise({31: 4.21, 32: 3.83, **readings}, PART_STEP)
     assert kind == "done"
     assert result.code == code
     assert result.offset_mv == readings[code]
@@ -97,7 +104,7 @@ def test_code_twice():
                                                ({31: 4.21, 32: 3.83, 20: 0.1}, "code 20")])
 def test_missing_or_wrong_codes(readings, message):
     with pytest.raises(TrimError, match=message):
-        advise(readings)
+        advise(readings, PART_STEP)
 
 
 @pytest.mark.parametrize("readings, step, message", [
@@ -118,10 +125,10 @@ def test_readings_against_the_step(readings, step, message):
 def test_major_carry_bounds(carry, passes):
     readings = {31: 4.21, 32: 4.21 + carry}
     if passes:
-        assert advise(readings)[0] == "measure"
+        assert advise(readings, PART_STEP)[0] == "measure"
     else:
         with pytest.raises(TrimError, match="steps"):
-            advise(readings)
+            advise(readings, PART_STEP)
 
 
 def test_residual_limit_is_the_specification_row():
@@ -193,6 +200,14 @@ def test_command_step_range(step):
     assert done.returncode == 0, done.stderr
 
 
+def test_command_default_step():
+    # 4.02 mV at the default -0.45 mV a code: 31.5 + 8.93 rounds to 40
+    done = subprocess.run([sys.executable, "-m", "trim", "31=4.245", "32=3.795"], cwd=ROOT, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stderr
+    assert "measure = 39 40 41" in done.stdout.splitlines()
+
+
 def test_command_without_readings_fails():
     done, _ = run()
     assert done.returncode == 2
@@ -200,6 +215,6 @@ def test_command_without_readings_fails():
 
 
 def test_main_returns_status(capsys):
-    assert main(["31=4.21", "32=3.83"]) == 0
-    assert main(["31=4.21", "32=garbled"]) == 1
+    assert main(["31=4.21", "32=3.83", f"--step-mv={PART_STEP}"]) == 0
+    assert main(["31=4.21", "32=garbled", f"--step-mv={PART_STEP}"]) == 1
     assert "garbled" in capsys.readouterr().err

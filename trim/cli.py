@@ -13,7 +13,7 @@ NUMBER = re.compile(r"^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?
 # offset after trim at 1.2 V and 27 C
 RESIDUAL_MAX_MV = 0.4
 
-# a characterized lot's step, within about 2.5 times the nominal 0.38 mV either way
+# a characterized lot's step, within about 2.5 times the design's 0.38 mV either way
 STEP_RANGE_MV = (0.15, 1.0)
 
 # Each code must move the offset by 0.3 to 3 steps in the step's direction. This is wide enough

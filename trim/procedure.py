@@ -7,7 +7,10 @@ from dataclasses import dataclass
 CODE_MIN = 0
 CODE_MAX = 63
 ZERO_TRIM = 31.5
-STEP_MV = -0.38
+# The simulated step, not the design's 0.38 mV: codes 0 and 63 sit 13.8 to 14.6 mV from zero
+# trim at tt, 1.2 V and 27 C over the mismatch samples, and the first guess then lands within one
+# code up to the edge of the range.
+STEP_MV = -0.45
 READING_MAX_MV = 100.0
 
 

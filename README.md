@@ -255,7 +255,7 @@ The tests (pytest of the product code, then the sign-off of every configuration 
 
     python3 -m pip install numpy pytest matplotlib && make test
 
-On the test floor, `python3 -m trim 31=4.21 32=3.83` takes the input offsets measured at codes 31
+On the test floor, `python3 -m trim 31=4.245 32=3.795` takes the input offsets measured at codes 31
 and 32 (in mV) and prints the codes to measure next, and given those readings too it prints the
 code to program and its residual. It stops with exit status 1 when the readings do not follow the
 trim step or the best residual is over 0.4 mV. The datasheet's Offset trim section shows an example.

@@ -269,23 +269,23 @@ M1's I_D/g_m, so it grows by about a quarter from 27 to 105 C.
 On the test floor the part runs at 1.2 V and 27 C, and the input offset is measured at codes 31
 and 32 first. `python3 -m trim` takes the readings in mV as CODE=MV and prints what to do next:
 
-    $ python3 -m trim 31=4.21 32=3.83
+    $ python3 -m trim 31=4.245 32=3.795
     offset_raw_mv = 4.02
-    measure = 41 42 43
+    measure = 39 40 41
 
 The untrimmed offset is the mean of the two, and the three codes around the one that cancels it
 are measured next. Given those readings too, it prints the code to program and its residual:
 
-    $ python3 -m trim 31=4.21 32=3.83 41=0.29 42=-0.12 43=-0.47
+    $ python3 -m trim 31=4.245 32=3.795 39=0.52 40=0.07 41=-0.38
     offset_raw_mv = 4.02
-    code = 42
-    residual_mv = -0.12
+    code = 40
+    residual_mv = 0.07
 
 Keeping the best of three makes a DNL of up to one step harmless. --step-mv sets the step of a
-characterized lot, from 0.15 to 1 mV in size. The default is the design step of -0.38 mV. On a
-part whose real step is -0.45 mV, the default misses the best code beyond about 2.7 mV of
-untrimmed offset and leaves more than 0.4 mV beyond about 3.4 mV, so a lot must be trimmed with
-its measured step.
+characterized lot, from 0.15 to 1 mV in size. The default is -0.45 mV, the simulated step at
+tt, 1.2 V and 27 C, and not the design's -0.38 mV. With the design step a part whose real step is
+-0.45 mV would miss its best code beyond about 2.7 mV of untrimmed offset and keep more than 0.4 mV
+beyond about 3.4 mV. A lot whose measured step differs should be trimmed with its own step.
 
 The command also checks the readings against the step. From code 31 to 32 (the major carry) and
 between the three final codes, the offset must move in the step's direction by 0.3 to 3 steps.
