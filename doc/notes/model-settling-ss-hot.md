@@ -46,3 +46,7 @@ and the settle bench now includes the same start. The model's run of the same de
 include out, because the model has no servo or CMFB nodes to hold. The settle bench then gives
 17.96 ns at ss_hot (was 22.86 ns) and 11.85 ns at tt (was 11.32 ns) (signoff sim, settle bench,
 extracted core).
+With that start the model bench gives 18.80 ns against 17.96 ns at ss_hot (+4.7 %) and 14.36 ns
+against 13.47 ns at ff_hot (+6.6 %) (signoff sim, model bench, extracted core), and the row is met
+there. The model's ideal common-mode hold stays a limit of the model for a clock held much longer
+than a phase.
