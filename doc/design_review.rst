@@ -142,3 +142,50 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - high
      - As S2: the servo removes what the tail moves.
      - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at 6fbdce5 output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
+
+Review of the model, the phase generator's benches and flow, and the trim command
+-----------------------------------------------------------------------------------
+
+Once the model, the logic and flow benches, the trim command, the noise estimate and the datasheet's scripts had landed, they were given to a reviewer who had no part in them, with the specification, the architecture and the README. The reviewer showed each finding below by a run in a copy of the project, M3 by reading and M5 by hand calculation. Ten mutants of gs_phases (a phase a state long or early, hold ignored in one state, reset leaving ph2 high, a synchronous reset and others) each failed the logic bench, and the noise method, the plots' worst picks and the 2 um summing switches were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - With the SDC's clock named after a port that does not exist (clock for clk), the flow went through with only a warning from the clock tree, every slack read 1e39 ns, and the flow bench passed both slack rows.
+     - high
+     - The slack report fails when no clock is defined or a register endpoint is unconstrained, and the report reader refuses a slack beyond one clock period.
+     - The flow reader's tests (a report with 1e39 must fail); a run of the flow on a copy with the clock port renamed, which fails.
+   * - M2
+     - The trim command took readings that rose with the code, codes 31 and 32 8 mV apart, a step of the wrong sign and a part beyond the trim range, and printed a code for each with exit status 0. "4_2" was read as 42 mV.
+     - medium
+     - The command checks that each code moves the offset by 0.3 to 3 steps in the step's direction, bounds --step-mv, stops a part whose best residual is over 0.4 mV, and reads numbers by a strict pattern.
+     - tests/test_trim_cli.py, one case for each of these, each of which must fail.
+   * - M3
+     - The flow's DRC runs the kit's deck with its density rules off, and the README called the layout checked without saying so.
+     - low
+     - The README and the datasheet name the rule groups left out and say that the chip must run them after its fill.
+     - Reading of the README and the datasheet.
+   * - M4
+     - A slack of -0.00004 ns was printed as -0.0000 and passed a row that asks for no negative slack.
+     - low
+     - Slacks are printed with enough digits, and a negative sign is kept.
+     - The flow reader's tests with -0.0000 and -1e-5.
+   * - M5
+     - The noise band is taken from the open-loop fixture, where Cf loads each output fully instead of in series with Cs, so the band is about 9 % low and the integrated noise about 4 % low, and the ph2 switches' noise is left out.
+     - low
+     - Said in the datasheet's noise section, beside the estimate.
+     - Reading of the datasheet.
+   * - M6
+     - The datasheet's noise table dropped a corner that had no run, with no error.
+     - low
+     - A missing corner is written as no run.
+     - tests of doc/datasheet_tables.py with two of five corners.
+
+Two faults were found in our own runs at the same time. The trim procedure's step of -0.38 mV was the design's, while the sign-off run put the simulated step at -0.43 to -0.47 mV, so the first guess missed the best code beyond about 2.7 mV of untrimmed offset; the default is now the simulated -0.45 mV (trim rows; tests/test_trim.py). The settle bench started its slow loops from nothing, so at ss_hot the output common mode was still 60 mV low when the clock was held in ph2 and drifted through the hold, and the transistors' settling there read 22.9 ns against the model's 18.8 ns; the settle bench now starts from the corner's static levels as the stage bench does (rows settling and model_settling).
