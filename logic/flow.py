@@ -1,6 +1,7 @@
 """Runs the flow script on gs_phases and prints its slack and violations from the reports."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -12,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
-SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+(?:\.\d+)?)$")
+SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
+CLOCK_PERIOD = re.compile(r"^set clk_period (\d+(?:\.\d+)?)$", re.MULTILINE)
+# STA reports 1e39 where no constrained path ends
+NO_PATH_SLACK = 1e29
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 
@@ -28,19 +32,44 @@ def read(path):
         raise ReportError(f"cannot read {path}: {error.strerror}") from error
 
 
-def corner_slacks(text):
+def clock_period():
+    match = CLOCK_PERIOD.search(read(ROOT / "flow/constraint.sdc"))
+    if not match:
+        raise ReportError("the constraints give no clk_period")
+    return float(match.group(1))
+
+
+def slack_value(text, corner, check, period):
+    """Slack in ns from its printed form, negative whenever it was printed with a minus sign."""
+    value = float(text)
+
+    # A slack a little below zero can print as -0.0000, which would pass a check of >= 0.
+    if text.startswith("-") and value == 0:
+        value = -math.ulp(0.0)
+
+    if abs(value) >= NO_PATH_SLACK or value > period:
+        raise ReportError(f"{check} slack at {corner} is {text} ns, so no constrained path ends "
+                          f"there (clock period {period} ns)")
+    return value
+
+
+def corner_slacks(text, period=None):
     """Slack in ns by (corner, check) from the flow's per-corner report."""
+    if period is None:
+        period = clock_period()
     slacks = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
+        if line.startswith("unconstrained"):
+            raise ReportError(f"the flow found registers with no clock: {line.split(None, 1)[-1]}")
         match = SLACK_LINE.match(line.strip())
         if not match:
             raise ReportError(f"line {number} of the slack report is not understood: {line!r}")
         corner, check, value = match.groups()
         if (corner, check) in slacks:
             raise ReportError(f"{check} slack at {corner} is reported twice")
-        slacks[(corner, check)] = float(value)
+        slacks[(corner, check)] = slack_value(value, corner, check, period)
     missing = [f"{check} at {corner}" for corner in CORNERS for check in CHECKS
                if (corner, check) not in slacks]
     if missing:
