@@ -61,6 +61,35 @@ def test_repeated_slack_fails():
         flow.corner_slacks(text("corner_slack.rpt") + "fast hold 0.2000\n")
 
 
+def test_slack_of_no_constrained_path_fails():
+    # every slack at 1e39, as with the clock on a port the design does not have
+    with pytest.raises(ReportError, match="no constrained path"):
+        flow.corner_slacks(text("corner_slack_no_clock.rpt"))
+
+
+@pytest.mark.parametrize("slack", ["3.95", "1e+30", "-1e+39"])
+def test_slack_beyond_one_period_fails(slack):
+    report = text("corner_slack.rpt").replace("fast setup 2.5595", f"fast setup {slack}")
+    with pytest.raises(ReportError, match="fast"):
+        flow.corner_slacks(report)
+
+
+def test_unclocked_registers_fail():
+    with pytest.raises(ReportError, match="no clock"):
+        flow.corner_slacks(text("corner_slack_unclocked.rpt"))
+
+
+@pytest.mark.parametrize("slack", ["-0.0000", "-0", "-1e-5", "-4e-05"])
+def test_slack_printed_with_a_minus_sign_is_negative(slack):
+    report = text("corner_slack.rpt").replace("fast hold 0.1499", f"fast hold {slack}")
+    assert flow.worst_slack(flow.corner_slacks(report), "hold") < 0
+
+
+def test_slack_in_six_digits():
+    report = text("corner_slack.rpt").replace("slow setup 1.7843", "slow setup 1.78431")
+    assert flow.worst_slack(flow.corner_slacks(report), "setup") == 1.78431
+
+
 # violations
 def test_last_router_and_antenna_counts():
     log = text("route.log")
@@ -103,6 +132,14 @@ def test_missing_report_fails_the_command(tmp_path, left_out):
     assert done.returncode != 0
     assert figures == {}
     assert "cannot read" in done.stderr
+
+
+def test_command_fails_with_no_constrained_path(tmp_path):
+    work = work_tree(tmp_path, slack="corner_slack_no_clock.rpt")
+    done, figures = run_measure("logic.flow", "--work", work, "--reports-only")
+    assert done.returncode != 0
+    assert figures == {}
+    assert "no constrained path" in done.stderr
 
 
 def test_command_prints_the_figures(tmp_path):
