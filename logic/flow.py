@@ -43,7 +43,8 @@ def slack_value(text, corner, check, period):
     """Slack in ns from its printed form, negative whenever it was printed with a minus sign."""
     value = float(text)
 
-    # A slack a little below zero can print as -0.0000, which would pass a check of >= 0.
+    # A slack a little below zero can print as -0.0000, which would pass a check of >= 0, so
+    # it becomes the smallest negative number instead.
     if text.startswith("-") and value == 0:
         value = -math.ulp(0.0)
 

@@ -67,7 +67,8 @@ def test_slack_of_no_constrained_path_fails():
         flow.corner_slacks(text("corner_slack_no_clock.rpt"))
 
 
-@pytest.mark.parametrize("slack", ["3.95", "1e+30", "-1e+39"])
+@pytest.mark.parametrize("slack", ["3.95", "1e+30", "-1e+39",
+                                   "1000000043329398871556523614962693701632.0000"])
 def test_slack_beyond_one_period_fails(slack):
     report = text("corner_slack.rpt").replace("fast setup 2.5595", f"fast setup {slack}")
     with pytest.raises(ReportError, match="fast"):
