@@ -17,6 +17,24 @@ NOISE = (("input_density_nv", "input-referred density at 10 MHz", "nV/rtHz"),
          ("ktc_uv", "sampled kT/C at the stage output", "uV rms"),
          ("total_uv", "total at the stage output", "uV rms"),
          ("total_input_uv", "total referred to the stage input", "uV rms"))
+PARAMETERS = (("gain_db", "DC gain", "dB"),
+              ("gm_ms", "transconductance", "mS"),
+              ("itail_ua", "tail current, the slew limit", "uA"),
+              ("dominant_pole_khz", "dominant pole", "kHz"),
+              ("nondominant_pole_mhz", "non-dominant pole", "MHz"),
+              ("doublet_zero_mhz", "gain-boost doublet, zero", "MHz"),
+              ("doublet_pole_mhz", "gain-boost doublet, pole", "MHz"),
+              ("vknee_v", "compression knee, differential output", "V"),
+              ("knee_order", "compression order", ""),
+              ("vos_mv", "input offset at code 32", "mV"),
+              ("trim_step_mv", "trim step", "mV"),
+              ("cin_ff", "input capacitance", "fF"),
+              ("cout_ff", "output capacitance", "fF"),
+              ("ugf_transistor_mhz", "UGF with the stage load, transistors", "MHz"),
+              ("ugf_model_mhz", "UGF with the stage load, model", "MHz"),
+              ("settle_transistor_ns", "0.1 % settling, transistors", "ns"),
+              ("settle_model_ns", "0.1 % settling, model", "ns"),
+              ("thd_db", "THD, 1 Vpp out, 32 conversions, 7 cycles", "dB"))
 
 
 def markers(name):
@@ -111,6 +129,23 @@ def read_log_figures(path):
     return figures
 
 
+def parameter_table(run_folder, corners):
+    """The model bench's extracted parameters, from its command log at each corner."""
+    base = Path(run_folder) / "spec" / "model"
+    found = [corner for corner in corners if (base / corner / "command.log").is_file()]
+    if not found:
+        raise TableError(f"{base}: no run of the model bench")
+    figures = {corner: read_log_figures(base / corner / "command.log") for corner in found}
+    lines = ["| parameter | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, words, unit in PARAMETERS:
+        missing = [corner for corner in found if name not in figures[corner]]
+        if missing:
+            raise TableError(f"the model run at {missing[0]} printed no {name}")
+        cells = [number(figures[corner][name]) if corner in figures else "no run" for corner in corners]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def noise_table(noise_folder, corners):
     base = Path(noise_folder) / "spec" / "noise"
     found = [corner for corner in corners if (base / corner / "run.log").is_file()]
@@ -141,6 +176,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the sign-off run as the datasheet names it")
     parser.add_argument("--noise", help="folder of a signoff sim of the noise bench")
     parser.add_argument("--noise-run", help="that noise run as the datasheet names it")
+    parser.add_argument("--model", help="folder of the sign-off run, for the model bench's parameters")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--config", default="signoff/gonfalon_swing.toml")
     parser.add_argument("--root", default=".")
@@ -156,7 +192,10 @@ def main(argv=None):
         text = path.read_text()
         text = fill(text, "corners", corners_table(rows, values, corners), args.run)
         text = fill(text, "mismatch", mismatch_table(rows, values), args.run)
-        text = fill(text, "model", model_table(rows, values, corners), args.run)
+        model = model_table(rows, values, corners)
+        if args.model:
+            model += ["", *parameter_table(args.model, corners)]
+        text = fill(text, "model", model, args.run)
         if args.noise:
             text = fill(text, "noise", noise_table(args.noise, corners), args.noise_run)
         path.write_text(text)

@@ -2,8 +2,8 @@ import shutil
 
 import pytest
 
-from doc.datasheet_tables import (NOISE, TableError, fill, main, mismatch_table, model_table, noise_table,
-                                  read_log_figures)
+from doc.datasheet_tables import (NOISE, PARAMETERS, TableError, fill, main, mismatch_table, model_table, noise_table,
+                                  parameter_table, read_log_figures)
 from tests.helpers import ROOT
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -130,3 +130,42 @@ def test_missing_values_fail(sheet, tmp_path):
                  "--config", str(CASES / "config.toml"), "--root", str(CASES.parent)])
     assert code == 1
     assert "old corners" in (sheet.dir / "datasheet.md").read_text()
+
+
+def model_log(folder, corner, skip=()):
+    path = folder / "spec" / "model" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    lines = ["model_extract: ngspice done"]
+    lines += [f"{name} = {index + 2.5 if corner == 'tt' else -(index + 20.5)}"
+              for index, (name, _, _) in enumerate(PARAMETERS) if name not in skip]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_model_parameters(tmp_path):
+    model_log(tmp_path, "tt")
+    model_log(tmp_path, "ss_hot")
+    lines = parameter_table(tmp_path, ["tt", "ss_cold", "ss_hot"])
+    assert lines[0] == "| parameter | unit | tt | ss_cold | ss_hot |"
+    assert lines[2] == "| DC gain | dB | 2.5 | no run | -20.5 |"
+    assert lines[3] == "| transconductance | mS | 3.5 | no run | -21.5 |"
+    assert len(lines) == 2 + len(PARAMETERS)
+
+
+def test_model_parameters_in_the_sheet(sheet):
+    model_log(sheet.dir / "run", "tt")
+    code, text = sheet("--model", str(sheet.dir / "run"))
+    assert code == 0
+    assert "| DC gain | dB | 2.5 |" in text
+
+
+def test_model_parameters_missing_or_garbled(tmp_path):
+    with pytest.raises(TableError, match="no run of the model bench"):
+        parameter_table(tmp_path / "none", ["tt"])
+    model_log(tmp_path / "short", "tt", skip=("thd_db",))
+    with pytest.raises(TableError, match="printed no thd_db"):
+        parameter_table(tmp_path / "short", ["tt"])
+    model_log(tmp_path / "garbled", "tt")
+    log = tmp_path / "garbled" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("gain_db = 2.5", "gain_db = 2.5x"))
+    with pytest.raises(TableError, match="not a number"):
+        parameter_table(tmp_path / "garbled", ["tt"])
