@@ -215,27 +215,11 @@ out), one sample 0.2 ns before every fall of ph2, rectangular window, harmonics 
 runs at ngspice's default reltol with a 500 ps step cap, which gave a distortion floor near -86 dB
 at tt with the model (-109 dB at reltol 1e-4 and 200 ps, at twice the CPU time).
 
-Extracted parameters (signoff sim, model bench, extracted core with the other blocks as schematics):
-
-| corner | gain (dB) | gm (mS) | tail (uA) | dominant pole (kHz) | non-dominant pole (GHz) | doublet zero, pole (MHz) | knee (V), order | cout (fF) | UGF model / transistors (MHz) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 87.1 | 4.80 | 596 | 14.0 | 2.49 | 429, 618 | 0.581, 3.28 | 1033 | 354 / 380 |
-| ss_cold | 89.1 | 4.97 | 531 | 11.3 | 2.45 | 412, 565 | 0.529, 2.68 | 952 | 357 / 384 |
-| ss_hot | 81.1 | 3.83 | 562 | 19.3 | 2.20 | 269, 423 | 0.440, 2.38 | 1294 | 255 / 276 |
-| ff_cold | 90.2 | 5.68 | 640 | 13.2 | 2.87 | 575, 761 | 0.619, 4.32 | 886 | 460 / 489 |
-| ff_hot | 81.9 | 4.29 | 656 | 22.8 | 2.46 | 312, 471 | 0.486, 3.35 | 1173 | 335 / 361 |
-
-| corner | settling, model (ns) | settling, transistors (ns) | error | THD (dB) | CPU time (s) |
-|---|---|---|---|---|---|
-| tt | 12.66 | 11.32 | +11.8 % | -86.5 | 285 |
-| ss_cold | 12.86 | 12.33 | +4.3 % | -88.4 | 278 |
-| ss_hot | 18.84 | 22.86 | -17.6 % | -86.9 | 334 |
-| ff_cold | 9.40 | 8.40 | +11.9 % | -101.5 | 341 |
-| ff_hot | 14.39 | 13.19 | +9.1 % | -96.4 | 403 |
-
-The row model_settling takes the magnitude of the error. At ss_hot the transistors creep into the
-band while the clock is held in ph2 and the output common mode drifts, which the model's ideal
-common-mode hold cannot show (doc/notes/model-settling-ss-hot.md), so the row is on the pending list.
+The parameters that the model bench extracted at each corner in the sign-off run, with the
+model's and the transistors' settling times and the THD, are in the datasheet's section Model
+parameters by corner, generated from that run. The row model_settling takes the magnitude of the
+error. The settle deck starts its slow loops from the corner's static levels, and the model's run
+of it leaves that start out, because the model holds its output common mode ideally.
 
 ## Setting up
 
