@@ -146,7 +146,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
 Review of the model, the phase generator's benches and flow, and the trim command
 -----------------------------------------------------------------------------------
 
-Once the model, the logic and flow benches, the trim command, the noise estimate and the datasheet's scripts had landed, they were given to a reviewer who had no part in them, with the specification, the architecture and the README. The reviewer showed each finding below by a run in a copy of the project, M3 by reading and M5 by hand calculation. Ten mutants of gs_phases (a phase a state long or early, hold ignored in one state, reset leaving ph2 high, a synchronous reset and others) each failed the logic bench, and the noise method, the plots' worst picks and the 2 um summing switches were found sound.
+Once the model, the logic and flow benches, the trim command, the noise estimate and the datasheet's scripts had landed, they were given to a reviewer who had no part in them, with the specification, the architecture and the README. The reviewer showed each finding below by a run in a copy of the project, M3 by reading and M5 by hand calculation. Ten mutants of gs_phases (a phase a state long or early, hold ignored in one state, reset leaving ph2 high, a synchronous reset and others) each failed the logic bench, and the noise method, the plots' worst picks and the 2 um summing switches then being tried were found sound for what they do (the switches were later set back to 8 um, because the static operating points did not converge with them).
 
 .. list-table::
    :header-rows: 1

@@ -66,12 +66,6 @@ output common mode and the tail then settle within the start-up row's 5 us, coun
 of the supply ramp. The start-up bench ramps vdda, vddd and vcm together over 1 us and releases
 rst_n at the end of the ramp.
 
-The stage's switches are gs_bootstrap_switch cells. The summing switches, which tie the summing
-nodes to vcmi while ph1e is high, should have a 2 um pass device (w_pass=2u) and the others the
-default 8 um. The summing switches' channel charge lands on the summing nodes as they open, and
-with 8 um devices it lowered the pair's common mode by up to 18 mV in every amplify phase at the
-fast corners.
-
 ## Results
 
 The table below is generated from spec/values.csv of the sign-off run `signoff run

@@ -20,12 +20,13 @@ startup_servo_ratio is 1.442 at ss, 1.08 V and -20 C with fast passives and -0.1
 crossing with fast passives, and 0.806 with slow passives, while the start-up itself takes 1.87 to
 1.93 us at all three.
 
-## With the smaller summing switches
+## With smaller summing switches
 
 The ac bench was run again at ff, 1.08 V, 105 C with slow passives (signoff sim on the generated
-crossing configuration). With the summing switches at 8 um the two starts still landed 255.92 uV
-apart. With the summing switches at 2 um they agree within 1.3e-5 uV at the bench's reltol of 1e-4,
-and within 3.2e-5 uV in a copy of the bench at reltol 1e-6, with every other printed figure the same
-in both copies. The disagreement therefore followed the summing switches and not the solver's
-tolerance. Why the 8 um devices made the solution depend on the start was not probed node by node.
-make crossings was not run again as a whole.
+crossing configuration). With the summing switches at 8 um (the design as built) the two starts
+still landed 255.92 uV apart. In a copy with 2 um summing switches (doc/notes/summing-node-injection.md)
+they agreed within 1.3e-5 uV at the bench's reltol of 1e-4, and within 3.2e-5 uV in a copy of that
+bench at reltol 1e-6, with every other printed figure the same in both copies. The disagreement
+therefore follows the summing switches and not the solver's tolerance. Why the 8 um devices make
+the solution depend on the start was not probed node by node, and the case stays open in
+doc/crossings.md. make crossings was not run again as a whole.

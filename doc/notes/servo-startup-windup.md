@@ -12,7 +12,7 @@ extracted core).
 | integrator alone, 3 pF, 2.3 uA pair | 1.232 | -0.309 | 6.7 mV (ff_hot) |
 | proportional path, 1.5 pF and 83 kOhm, 2.3 uA pair | -3.595 | -4.126 | 27.5 mV (ff_hot) |
 | as above, weak-inversion pair on 0.6 uA | -0.379 | 1.631 | 12.0 mV (ff_cold) |
-| as above, with the stage's summing switches at 2 um | -0.949 | 1.512 | 15.5 mV (ff_cold), 9.0 mV (ff_hot) |
+| as above, with the stage's summing switches at 2 um (not built) | -0.949 | 1.512 | 15.5 mV (ff_cold), 9.0 mV (ff_hot) |
 
 The proportional path made the stage bench settle faster from its static start, but after a reset
 its larger gain winds up further. A weak-inversion pair at a quarter of the tail current keeps the
@@ -25,9 +25,9 @@ Holding the servo's integration until the CMFB has settled (for example from the
 generator's first conversions after reset) is the next step. It needs a change to the logic, which
 is still to be built with its own bench.
 
-The last row is the same servo once the stage's summing switches were made smaller for the row
-input_cm_excursion (doc/notes/summing-node-injection.md); the approach still overshoots at both fast
-corners, with start-up at 1.50 us (ff_cold) and 1.43 us (ff_hot).
+The last row is the same servo in a copy whose stage had smaller summing switches, tried for the
+row input_cm_excursion and not built (doc/notes/summing-node-injection.md); the approach still
+overshoots at both fast corners, with start-up at 1.50 us (ff_cold) and 1.43 us (ff_hot).
 
 The weak-inversion pair is the one built. With it the start-up bench settles in 1.50 us at tt,
 1.87 us at ss_cold and 2.12 us at ss_hot, with servo ratios of 0.57, 0.80 and 0.76, and the stage

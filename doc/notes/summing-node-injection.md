@@ -51,12 +51,24 @@ switches were given smaller widths. Figures from signoff sim, stage bench, with 
 
 | summing switch | ff_hot | ff_cold | tt | ss_hot | ss_cold | stage error, worst |
 |---|---|---|---|---|---|---|
-| 8 um (before) | 18.05 mV | 14.2 mV | 11.7 mV | 11.8 mV | 8.7 mV | 0.026 % FS |
+| 8 um (built) | 18.05 mV | 14.2 mV | 11.7 mV | 11.8 mV | 8.7 mV | 0.026 % FS |
 | 4 um | 12.17 mV | | | | | 0.022 % FS (ff_hot) |
 | 2 um | 9.61 mV | 9.43 mV | 7.20 mV | 9.59 mV | 8.17 mV | 0.021 % FS (ff_hot) |
 
 The step falls in proportion to the width, about 1.5 mV for each micrometre at ff_hot, and some
 6 mV stays that does not come from these switches. With 2 um the sampling time constant in ph1e is
 about 1.4 ns (800 Ohm on 1.5 pF with the input switch's 200 Ohm on 1 pF) against a 23 ns ph1e, and
-the stage error did not grow. 2 um is built into the stage fixture, and the README's usage section
-tells the user to draw the summing switches at that size.
+the stage error did not grow.
+
+The 2 um switches then broke static operating points, which include the same stage fixture with
+the summing switches off. In the sign-off run at 617d86b (bash .ci/run in a fresh clone) the ac,
+insert and model benches at ss_cold, cmrr at ss_hot sample 1 and trim_hold at ss_cold sample 2 gave
+no operating point (gmin and source stepping failed, then ngspice's transient fallback stopped on a
+time step too small), where the run at 6fbdce5 with 8 um switches converged everywhere. With the
+2 um device drawn as one finger instead of four 0.5 um fingers, ac and insert at ss_cold converged
+again, but cmrr at ss_hot sample 1 and trim_hold at ss_cold sample 2 still did not (signoff sim).
+The static solves here are sensitive to small changes of the circuit, and we could not make them
+converge for the smaller switch in the time left, so the summing switches are back at 8 um and the
+row input_cm_excursion stays open. This is the third recorded attempt on the row, after the servo
+changes and the summing-node dummy. A smaller summing switch is still the fix to build once the
+static solve is made robust (for example by a supply ramp of our own in every static deck).
