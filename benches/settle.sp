@@ -11,7 +11,10 @@ Vddd vddd 0 {vddd}
 .include fixtures/static_start.sp
 
 * -0.125 V until the amplify phase of conversion 7, then +0.125 V for conversion 8
-Vin vin 0 pwl(0 -0.125 494.22n -0.125 494.27n 0.125)
+* The input is 0 at the operating point, as in the stage bench, and goes to -0.125 V at 2 ns,
+* before the first sample phase. Solved with -0.125 V, the static start missed its operating
+* point at ff_hot.
+Vin vin 0 pwl(0 0 2n 0 2.05n -0.125 494.22n -0.125 494.27n 0.125)
 
 * clock held in the amplify phase of conversion 8
 * Conversion 8 opens at 511.72 ns, and its amplify phase at 542.97 ns. Hold rises in state 8,
