@@ -50,3 +50,11 @@ With that start the model bench gives 18.80 ns against 17.96 ns at ss_hot (+4.7 
 against 13.47 ns at ff_hot (+6.6 %) (signoff sim, model bench, extracted core), and the row is met
 there. The model's ideal common-mode hold stays a limit of the model for a clock held much longer
 than a phase.
+
+In the sign-off run at 742bc09 (bash .ci/run in a fresh clone) the settle bench's static start then
+found no operating point at ff_hot, where the earlier runs had been made with smaller summing
+switches that were later set back. The settle deck solved its operating point with the input
+already at -0.125 V, while the stage bench solves it at zero input. The settle input now starts at
+0 and steps to -0.125 V at 2 ns, before the first sample phase, and the settle bench converged at
+all five corners: 11.80 ns (tt), 13.04 ns (ss_cold), 17.96 ns (ss_hot), 8.62 ns (ff_cold) and
+13.39 ns (ff_hot) (signoff sim, settle bench, extracted core).
