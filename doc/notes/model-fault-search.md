@@ -23,21 +23,18 @@ current or a capacitor barely moves the settling. A slip that the model's struct
 such as the held common-mode drift of the ss_hot note, would have to be large to reach 15 % at a
 corner where the unpatched design passes.
 
-The fault that went in is a slip in gs_boost_n, the reference input at twice its width. With the
-patch, the ac bench gave 70.2 dB at ff_hot and 27.7 dB at ss_hot, with a cascode margin of -207 mV
-there, and 84.0 dB at ss_cold (signoff sim, ac bench, patched copy). The model bench on the same
-copy extracted a gain of 70.2 dB at ff_hot and 80.8 dB at tt (87.1 dB unpatched), and at ff_hot
-the transistors took 162.6 ns to settle against the model's 26.8 ns, an error of 83.5 %. At tt
-the error stayed at 8.6 % (model 17.9 ns, transistors 16.5 ns). The model bench did not run
-with the patch at the other three corners.
+A slip in gs_boost_n, its reference input at twice its width, was tried next. With the patch the
+ac bench gave 70.2 dB at ff_hot and 27.7 dB at ss_hot, with a cascode margin of -207 mV there, and
+84.0 dB at ss_cold (signoff sim, ac bench, patched copy). The model bench on the same copy
+extracted a gain of 70.2 dB at ff_hot and 80.8 dB at tt (87.1 dB unpatched), and at ff_hot the
+transistors took 162.6 ns to settle against the model's 26.8 ns. But at ff_cold the ac bench's
+tail sweep, and the model bench's extraction, found no solution with the patch, and the fault
+check counts a row with a corner that gives no value as no catch (sign-off run at 742bc09: "no item
+of spec:gain went from pass to fail"). The same input at 1.5 times its width converged everywhere
+but left the gain at 76.3 dB at worst, inside the row.
 
-So model_settling catches this slip at ff_hot, but the fault names the gain row. That row passes
-at every corner without the patch, while model_settling is still missed at ss_hot, and the ac
-bench makes the fault check's five reruns cost about two CPU minutes instead of about thirty.
-Once model_settling passes at every corner, a second fault entry with the same patch can name it.
-
-`signoff run --only faults` ran the patched gain row at the five corners: 80.8 dB (tt), 84.0 dB
-(ss_cold), 27.7 dB (ss_hot) and 70.2 dB (ff_hot), and at ff_cold the operating point gave
-84.2 dB but a later sweep of the ac bench stopped with "timestep too small", so that run gave no
-value. The check's rerun of the unpatched rows was stopped before it ended, so this record does not
-show the fault check's verdict.
+The fault that went in is the same slip in gs_boost_p: its reference input at twice its width.
+The ac bench on a patched copy converged at all five corners and gave a pair margin of 24.0 mV
+(tt), 30.0 mV (ss_cold), 12.0 mV (ss_hot), 29.9 mV (ff_cold) and 12.3 mV (ff_hot), each under
+the row's 30 mV, with the gain at 86.8, 89.1, 81.0, 89.8 and 80.2 dB against 87.1, 89.1, 81.1,
+90.2 and 81.9 dB unpatched (signoff sim, ac bench). The fault names pair_margin.
