@@ -38,3 +38,6 @@ The ac bench on a patched copy converged at all five corners and gave a pair mar
 (tt), 30.0 mV (ss_cold), 12.0 mV (ss_hot), 29.9 mV (ff_cold) and 12.3 mV (ff_hot), each under
 the row's 30 mV, with the gain at 86.8, 89.1, 81.0, 89.8 and 80.2 dB against 87.1, 89.1, 81.1,
 90.2 and 81.9 dB unpatched (signoff sim, ac bench). The fault names pair_margin.
+The model bench on the patched copy at ff_hot extracted a gain of 80.24 dB (81.9 dB unpatched) and
+kept its settling within 7.0 % of the transistors' (signoff sim, model bench), so the slip moves the
+model's gain and the model still follows the patched transistors.
