@@ -91,7 +91,7 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - At ff_hot the outputs ended the amplify phase at 0.506 V, vbl drifted 30 mV in 180 ns under the refresh capacitors, the reset switches carried the OTA's common-mode current in ph1, and start-up ended 21 to 92 mV off 0.6 V at the four outer corners.
      - high
      - vbl comes from a replica finger of M7 fed from I_C and the trim reference, and a slow servo (gs_cm_servo) samples the output common mode against vcm at the end of ph2 and trims the replica's current from a reservoir. The servo integrates on a 1.5 pF reservoir with 83 kOhm in series, a proportional path whose zero sits near the CMFB refresh pole, and its input pair runs in weak inversion on 0.6 uA so that a large error winds it up by at most 25 mV of reservoir a cycle. The stage bench starts from its corner's static levels rather than a guess made at tt.
-     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at 6fbdce5 output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at cc563cc output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
    * - L2
      - vpc was 10 uA through 22 kOhm of poly, so M1 sat 7 mV into triode at ff_hot (67.5 dB, CMRR 44.3 dB, 0.72 % FS) and at the edge at ss_hot.
      - high
@@ -106,12 +106,12 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - At ss_cold the tail fell 8.5 % at -25 mV of input common mode while vtg was still 0.89 V: the five-transistor amplifier's output could not rise above its input pair's source, so its gain collapsed there and the replica drain parted from the main pair's.
      - medium
      - The replica amplifier is a current-mirror OTA whose output reaches about vdda - 0.1 V, and M9/M9R are shorter.
-     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). The stage bench prints the summing nodes' common-mode excursion in ph2, and the row input_cm_excursion holds it within 12.5 mV, so that twice it lies inside the 25 mV that the tail is shown to hold. Open in the run at 6fbdce5: at ff_cold and ff_hot the summing switches' charge puts the summing nodes 14 to 18 mV under vcmi (pending list); a development copy of the ac bench (signoff sim, schematic with the extracted core) shows the tail within 5 % over twice that at those corners.
+     - Rows tail_hold_low and tail_hold_high (within 5 % at 25 mV each way, every corner, ac bench). The stage bench prints the summing nodes' common-mode excursion in ph2, and the row input_cm_excursion holds it within 12.5 mV, so that twice it lies inside the 25 mV that the tail is shown to hold. Open in the run at cc563cc: at ff_cold and ff_hot the summing switches' charge puts the summing nodes 14 to 18 mV under vcmi (pending list); a development copy of the ac bench (signoff sim, schematic with the extracted core) shows the tail within 5 % over twice that at those corners.
    * - L5
      - Operating points failed at tt sample 4 of trim, 9 of 40 trim_hold runs, loops at ff_hot and insert at ss_cold, all from a guess made at tt.
      - high
      - No guess. The reference current is a B source, so ngspice's source stepping ramps the supplies under a steady bias. Offsets are read by continuation along .dc sweeps. The trim decks ramp vdda from zero by a .dc sweep, and every fixture level but the reference current follows vdda. The servo amplifier, open at DC while the fixture holds its reservoir, is held where it is balanced.
-     - Every static run of the sign-off, each of which fails on a closure error; in the run at 6fbdce5 every one converged. The ac bench solves the circuit a second time from a differential output of 100 mV and returns by continuation; row second_operating_point holds the two within 10 uV.
+     - Every static run of the sign-off, each of which fails on a closure error; in the run at cc563cc every one converged. The ac bench solves the circuit a second time from a differential output of 100 mV and returns by continuation; row second_operating_point holds the two within 10 uV.
    * - L6
      - The README and the pending list gave the gain as 84.0 to 87.7 dB at every corner but ff_hot, where the run gave 76.55 dB at ss_hot.
      - medium
@@ -136,12 +136,12 @@ The first landing was read as netlists, decks and waveforms, and its sign-off ru
      - With the CMFB's capacitive division, an open-loop replica with 1.7 mV of sigma on vbl gives 5 to 9 mV of output sigma, so one of eight seeds would likely leave a 10 mV window.
      - high
      - The servo measures the real output common mode, so its own offset sets the accuracy.
-     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at 6fbdce5 output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at cc563cc output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
    * - S3
      - The replica follows I_C, but in ph2 the tail falls with the input common mode, which moves the output common mode by 9 to 21 mV.
      - high
      - As S2: the servo removes what the tail moves.
-     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at 6fbdce5 output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
+     - The row output_cm (the stage bench's common mode 0.2 ns before ph2 falls, within 10 mV of 0.6 V at every corner), the startup row and the row startup_servo_ratio (between 0 and 1, from the start-up bench's ends of ph2), the static and clocked common-mode goals at every corner, and the crossings. In the sign-off run at cc563cc output_cm, the function rows and the common-mode goals are met at every corner. startup_servo_ratio is open at ff_cold and ff_hot, where the servo winds up after the power-on reset and the output common mode overshoots by 8 to 12 mV (pending list).
 
 Review of the model, the phase generator's benches and flow, and the trim command
 -----------------------------------------------------------------------------------
