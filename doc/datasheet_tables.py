@@ -129,37 +129,30 @@ def read_log_figures(path):
     return figures
 
 
-def parameter_table(run_folder, corners):
-    """The model bench's extracted parameters, from its command log at each corner."""
-    base = Path(run_folder) / "spec" / "model"
-    found = [corner for corner in corners if (base / corner / "command.log").is_file()]
+def bench_log_table(folder, bench, log, heading, entries, corners):
+    """One row for each (figure, words, unit) of entries, read from a bench's log at each corner."""
+    base = Path(folder) / "spec" / bench
+    found = [corner for corner in corners if (base / corner / log).is_file()]
     if not found:
-        raise TableError(f"{base}: no run of the model bench")
-    figures = {corner: read_log_figures(base / corner / "command.log") for corner in found}
-    lines = ["| parameter | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for name, words, unit in PARAMETERS:
+        raise TableError(f"{base}: no run of the {bench} bench")
+    figures = {corner: read_log_figures(base / corner / log) for corner in found}
+    lines = [f"| {heading} | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name, words, unit in entries:
         missing = [corner for corner in found if name not in figures[corner]]
         if missing:
-            raise TableError(f"the model run at {missing[0]} printed no {name}")
+            raise TableError(f"the {bench} run at {missing[0]} printed no {name}")
         cells = [number(figures[corner][name]) if corner in figures else "no run" for corner in corners]
         lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
     return lines
+
+
+def parameter_table(run_folder, corners):
+    """The model bench's extracted parameters, from its command log at each corner."""
+    return bench_log_table(run_folder, "model", "command.log", "parameter", PARAMETERS, corners)
 
 
 def noise_table(noise_folder, corners):
-    base = Path(noise_folder) / "spec" / "noise"
-    found = [corner for corner in corners if (base / corner / "run.log").is_file()]
-    if not found:
-        raise TableError(f"{base}: no run of the noise bench")
-    figures = {corner: read_log_figures(base / corner / "run.log") for corner in found}
-    lines = ["| figure | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for name, words, unit in NOISE:
-        missing = [corner for corner in found if name not in figures[corner]]
-        if missing:
-            raise TableError(f"the noise run at {missing[0]} printed no {name}")
-        cells = [number(figures[corner][name]) if corner in figures else "no run" for corner in corners]
-        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
-    return lines
+    return bench_log_table(noise_folder, "noise", "run.log", "figure", NOISE, corners)
 
 
 def fill(text, name, body, source):

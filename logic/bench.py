@@ -8,6 +8,7 @@ from pathlib import Path
 
 from logic import model_run, netlist
 from measure import MeasureError, read_wrdata
+from measure.command import BenchError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES_BENCH = ROOT / "tests/logic/gs_phases_tb.sv"
@@ -18,17 +19,6 @@ KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 COSIM_PATH = '"$ROOT/build/rtl/gs_phases.vvp"'
 INCLUDE = re.compile(r"""^(\s*\.include\s+)(\S+)\s*$""", re.IGNORECASE)
 SPICE_FAILURE = re.compile(r"\berror\b|aborted|singular matrix|timestep too small", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return Path(value).resolve()
 
 
 def run(command, log, cwd):
@@ -159,9 +149,9 @@ def run_model(work, header, cells):
 
 def main():
     try:
-        work = environment("SIGNOFF_DIR")
-        header = environment("SIGNOFF_HEADER")
-        cells = environment("SIGNOFF_NETLIST")
+        work = Path(environment("SIGNOFF_DIR")).resolve()
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        cells = Path(environment("SIGNOFF_NETLIST")).resolve()
         routed = routed_netlist(work)
         models = cell_models()
         rtl = [ROOT / "rtl/gs_phases.sv"]

@@ -11,12 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, read_wrdata
+from measure.command import BenchError, environment, write_spiceinit
 from measure.settle import settle_time
 from model.extract import ExtractError, fit_compression, fit_open_loop, read_columns, read_figures
 from model.thd import amplitude, end_of_amplify, thd_db
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MODEL_OSDI = ROOT / "build" / "model" / "gs_ota.osdi"
 
 PORTS = ("vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5 "
@@ -33,17 +33,6 @@ EXTRACT_FIGURES = ("op_out_diff_v", "op_gm_s", "op_cgg_f", "op_tail_a", "op_vcmi
                    "dc_vcmi_drop_v", "op_out_diff_40_v")
 VCMI_LOAD = 10e-6
 TRIM_CODES = (32, 40)
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def read_body(path, drop=()):
@@ -78,17 +67,6 @@ def model_wrapper(parameters):
             ".ends gs_analog"]
 
 
-def kit_osdi(header):
-    for line in header.splitlines():
-        match = re.match(r"\s*\.lib\s+(\S+)", line, re.IGNORECASE)
-        if match and "libs.tech" in Path(match.group(1)).parts:
-            parts = Path(match.group(1)).parts
-            return Path(*parts[:parts.index("libs.tech") + 1]) / "ngspice" / "osdi"
-    if os.environ.get("PDK_ROOT"):
-        return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    raise BenchError("cannot find the kit's OSDI models from the header or PDK_ROOT")
-
-
 class Bench:
     def __init__(self):
         self.directory = Path(environment("SIGNOFF_DIR")).resolve()
@@ -99,9 +77,7 @@ class Bench:
                 raise BenchError(f"{path}: does not exist (make model builds the OSDI)")
         self.cpu = {}
 
-        osdi = kit_osdi(self.header.read_text())
-        init = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in KIT_OSDI] + [f"osdi {MODEL_OSDI}"]
-        (self.directory / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_spiceinit(self.directory, self.header, [MODEL_OSDI])
 
         # the top level names the compiled phase generator by $ROOT
         top = (ROOT / "ip" / "gonfalon_swing.sp").read_text().replace("$ROOT", str(ROOT))

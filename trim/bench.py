@@ -1,32 +1,20 @@
 """Trim and hold benches of the offset trim, one ngspice .op per code."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+from measure.command import BenchError, environment, write_spiceinit
 from trim.procedure import CODE_MAX, STEP_MV, TrimError, check_reading, span, trim
 
 TRIM_TEMP = "27"
 TRIM_VDD = "1.2"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 INCLUDE = re.compile(r"""^(\s*\.(?:include|inc|lib)\s+)(["']?)([^\s"']+)\2(.*)$""", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
 FAILURE = re.compile(r"\berror\b|aborted", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def trim_condition(header):
@@ -99,17 +87,6 @@ def parse(output, returncode, label):
         raise BenchError(f"{label}: offset_mv = {figures[0]} is not a number") from None
 
 
-def kit_osdi(header):
-    for line in header.splitlines():
-        match = re.match(r"\s*\.lib\s+(\S+)", line, re.IGNORECASE)
-        if match and "libs.tech" in Path(match.group(1)).parts:
-            parts = Path(match.group(1)).parts
-            return Path(*parts[:parts.index("libs.tech") + 1]) / "ngspice" / "osdi"
-    if os.environ.get("PDK_ROOT"):
-        return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    raise BenchError("cannot find the kit's OSDI models from the header or PDK_ROOT")
-
-
 class Bench:
     def __init__(self, body):
         self.directory = Path(environment("SIGNOFF_DIR")).resolve()
@@ -120,9 +97,7 @@ class Bench:
                 raise BenchError(f"{path}: does not exist")
         self.body = read_body(body)
 
-        osdi = kit_osdi(self.header.read_text())
-        init = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in OSDI]
-        (self.directory / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_spiceinit(self.directory, self.header)
 
     def meter(self, tag, header):
         """A cached measure(code) that runs one ngspice .op per code."""
