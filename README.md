@@ -215,7 +215,8 @@ runs the settle deck with the model and with the transistors. It also records th
 with the model from a coherent record: 32 conversions, 7 input cycles (3.5 MHz, 1 Vpp differential
 out), one sample 0.2 ns before every fall of ph2, rectangular window, harmonics 2 to 9. The record
 runs at ngspice's default reltol with a 500 ps step cap, which gave a distortion floor near -86 dB
-at tt with the model (-109 dB at reltol 1e-4 and 200 ps, at twice the CPU time).
+at tt with the model (-109 dB at reltol 1e-4 and 200 ps, at twice the CPU time; signoff sim, model
+bench at tt, in development).
 
 The parameters that the model bench extracted at each corner in the sign-off run, with the
 model's and the transistors' settling times and the THD, are in the datasheet's section Model
