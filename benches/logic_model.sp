@@ -9,6 +9,7 @@ Vddd vddd 0 {vddd}
 * Conversion k opens at 11.72 ns + 62.5 ns k. Hold rises in the middle of its state 10 and falls
 * in the middle of a clock period, away from both clock edges.
 Vhold hold_source 0 pwl(0 0 365.2n 0 365.25n {vddd} 396.45n {vddd} 396.5n 0)
+Vpd pd_source 0 0
 
 * one differential input a conversion, changed 45 ns into the conversion, in the amplify phase
 Vin vin 0 pwl(0 0.1

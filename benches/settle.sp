@@ -20,6 +20,7 @@ Vin vin 0 pwl(0 0 2n 0 2.05n -0.125 494.22n -0.125 494.27n 0.125)
 * Conversion 8 opens at 511.72 ns, and its amplify phase at 542.97 ns. Hold rises in state 8,
 * so the counter stays there and ph2 stays high for the final value.
 Vhold hold_source 0 pwl(0 0 544n 0 544.05n {vddd})
+Vpd pd_source 0 0
 
 .control
 option method=gear reltol=1e-4

@@ -7,6 +7,7 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vhold hold_source 0 0
+Vpd pd_source 0 0
 
 * the slow loops start at this corner's static levels
 .include fixtures/static_start.sp

@@ -13,6 +13,7 @@ xcopies vdda inp inn outp outn xdut.xanalog.ncs_p xdut.xanalog.ncs_n
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vddd})
 Vhold hold_source 0 0
+Vpd pd_source 0 0
 Vin vin 0 0
 
 .control

@@ -1,6 +1,6 @@
 * gs_analog: every analog block of gonfalon-swing and the clock drivers
 .subckt gs_analog vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n
++ ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n pd_in servo_hold_in
 
 * bias
 xbias vdda vss ibias vpc vpl vcmi ib_bn ib_bp ib_ra ib_rc gs_bias
@@ -23,7 +23,8 @@ xcmfb vddd vss outp outn vlg vcm vbl ph1 ph1_n ph2 ph2_n gs_cmfb
 xservo vdda vddd vss outp outn vcm pcg_p pcg_n vbl ic_quarter itrim ph1 ph1_n ph2 ph2_n gs_cm_servo
 
 * clock drivers
-xclocks vddd vss ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n gs_clock_drivers
+xclocks vddd vss ph1_in ph1e_in ph2_in pd_in servo_hold_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n
++ pd pd_n servo_hold servo_hold_n gs_clock_drivers
 
 * wire estimates between blocks
 Cw_inp inp vss 10f

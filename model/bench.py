@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_OSDI = ROOT / "build" / "model" / "gs_ota.osdi"
 
 PORTS = ("vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5 "
-         "ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n")
+         "ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n pd_in servo_hold_in")
 
 # THD record: 7 cycles in 32 conversions (rectangular window), after one conversion from reset
 THD_CONVERSIONS = 32

@@ -14,6 +14,8 @@ Rvcm vcm_source vcm 50
 Vph1 ph1_in 0 0
 Vph1e ph1e_in 0 0
 Vph2 ph2_in 0 {vddd}
+Vpd pd_in 0 0
+Vservo_hold servo_hold_in 0 0
 
 * trim at mid-scale
 Vt5 trim5_source 0 {vddd}
@@ -26,7 +28,7 @@ Rt1 trim_low trim1 1k
 Rt0 trim_low trim0 1k
 
 xdut vdda vddd 0 inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n gs_analog
++ ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n pd_in servo_hold_in gs_analog
 
 * stage load, as in the transistor fixture
 xstage vddd 0 vcm vcm dummy_p dummy_n outp outn vcm vcmi ph1 ph1_n ph1e ph1e_n ph2 ph2_n stage

@@ -4,7 +4,7 @@
 * includes gs_clock_drivers. The defaults are the values extracted at tt, rounded. The model
 * bench passes every parameter from its own extraction at the corner.
 .subckt gs_analog_model vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n
++ ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n pd_in servo_hold_in
 + params: gain_db=87 gm=4.8m fp2=2.5g fdoublet_pole=620meg fdoublet_zero=430meg itail=600u
 + vknee=0.58 knee_order=3.3 vos=0 trim_center=32 trim_step=0.45m cin=100f cout=1p
 + vcmi_level=0.42 rvcmi=2.7k vibias=0.42 rcm=10 idda=1.28m
@@ -17,7 +17,8 @@ Nota vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim
 + rvcmi={rvcmi} vibias={vibias} rcm={rcm} idda={idda}
 
 * clock drivers
-xclocks vddd vss ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n gs_clock_drivers
+xclocks vddd vss ph1_in ph1e_in ph2_in pd_in servo_hold_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n
++ pd pd_n servo_hold servo_hold_n gs_clock_drivers
 
 * wire estimates between blocks, as in gs_analog
 Cw_inp inp vss 10f

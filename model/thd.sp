@@ -9,6 +9,7 @@ Vddd vddd 0 {vddd}
 * 7 cycles in 32 conversions of 62.5 ns, so 3.5 MHz.
 Vin vin 0 sin(0 0.25 3.5meg)
 Vhold hold_source 0 0
+Vpd pd_source 0 0
 
 .control
 * Default reltol and a 500 ps step cap: the record costs half the CPU time of reltol 1e-4 with a

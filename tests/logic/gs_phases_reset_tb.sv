@@ -20,6 +20,7 @@ module gs_phases_reset_tb;
       .clk  (clk),
       .rst_n(rst_n),
       .hold (hold),
+      .pd   (1'b0),
       .ph1  (ph1),
       .ph1e (ph1e),
       .ph2  (ph2)
