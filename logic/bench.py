@@ -114,7 +114,7 @@ def run_model(work, header, cells):
 
     # The top level instantiates gs_analog, so it gets the model in its place here.
     ports = ("vdda vddd vss inp inn outp outn vcm vcmi ibias trim0 trim1 trim2 trim3 trim4 trim5 "
-             "ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n")
+             "ph1_in ph1e_in ph2_in ph1 ph1_n ph1e ph1e_n ph2 ph2_n pd_in servo_hold_in")
     deck = [
         "* logic_model: gs_phases clocking the gain-of-2 stage around the OTA model",
         f".include {header}",

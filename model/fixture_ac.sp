@@ -6,7 +6,8 @@
 * supplies and references
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
-Ibias vdda ibias 10u
+.include ../benches/fixtures/reference.sp
+xreference vdda 0 ibias reference_source
 Vvcm vcm_source 0 0.6
 Rvcm vcm_source vcm 50
 
