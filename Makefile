@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/gonfalon_swing.toml
 BUILD := build
 
-.PHONY: all rtl layout model picture stage test switch noise crossings flow logic clean
+.PHONY: all rtl layout model picture stage test switch noise crossings references flow logic clean
 
 all: rtl layout model
 
@@ -69,6 +69,11 @@ noise: rtl layout
 # (writes doc/crossings.md from the runs, failures too)
 crossings: rtl layout model
 	python3 -m doc.crossings --jobs 4
+
+# the stage, settle and ac benches with the reference current and vcm moved, at tt and ff_hot,
+# outside CI (writes doc/references.md from the runs)
+references: rtl layout model
+	python3 -m doc.references --jobs 4
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/gds $(BUILD)/model $(BUILD)/stage $(BUILD)/switch_* $(BUILD)/flow $(BUILD)/logic $(BUILD)/noise
