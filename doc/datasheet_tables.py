@@ -8,7 +8,7 @@ from pathlib import Path
 
 from doc.results_table import TableError, limit_text, read_rows, read_values
 
-SECTIONS = ("corners", "mismatch", "model", "noise")
+SECTIONS = ("corners", "mismatch", "model", "noise", "power", "powerdown")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 NOISE = (("input_density_nv", "input-referred density at 10 MHz", "nV/rtHz"),
          ("band_mhz", "band edge, pi/2 beta UGF", "MHz"),
@@ -35,6 +35,14 @@ PARAMETERS = (("gain_db", "DC gain", "dB"),
               ("settle_transistor_ns", "0.1 % settling, transistors", "ns"),
               ("settle_model_ns", "0.1 % settling, model", "ns"),
               ("thd_db", "THD, 1 Vpp out, 32 conversions, 7 cycles", "dB"))
+POWER = (("supply_core_ua", "gs_core, the tail and the replica pair", "uA"),
+         ("supply_boost_n_ua", "gs_boost_n", "uA"),
+         ("supply_boost_p_ua", "gs_boost_p", "uA"),
+         ("supply_replica_ua", "gs_replica_amp", "uA"),
+         ("supply_servo_ua", "gs_cm_servo", "uA"),
+         ("supply_bias_ua", "gs_bias", "uA"),
+         ("supply_ua", "total from vdda", "uA"))
+POWER_DOWN_BENCHES = ("wake", "recover", "pd_current")
 
 
 def markers(name):
@@ -69,6 +77,8 @@ def corners_table(rows, values, corners):
     for row in rows:
         entries = values.get(row["name"], [])
         if row["figure"].startswith("model.") or any(split_where(where)[1] for where, _, _ in entries):
+            continue
+        if row["figure"].split(".")[0] in POWER_DOWN_BENCHES:
             continue
         if row.get("min") is None and row.get("max") is None:
             continue
@@ -113,6 +123,24 @@ def model_table(rows, values, corners):
     return lines
 
 
+def powerdown_table(rows, values, corners):
+    """Rows of the power-down benches at each corner, those that only print as well."""
+    lines = ["| row | limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for row in rows:
+        if row["figure"].split(".")[0] not in POWER_DOWN_BENCHES or row.get("samples"):
+            continue
+        at = {where: value for where, value, _ in values.get(row["name"], []) if not split_where(where)[1]}
+        stray = sorted(set(at) - set(corners))
+        if stray:
+            raise TableError(f"row {row['name']} has a value at {stray[0]}, which is not a corner")
+        binds = row.get("corners", corners)
+        cells = [number(at[corner]) if corner in at else "no value" if corner in binds else "" for corner in corners]
+        lines.append(f"| {row['name']} | {limit_of(row)} | " + " | ".join(cells) + " |")
+    if len(lines) == 2:
+        raise TableError("the configuration has no row of the power-down benches")
+    return lines
+
+
 def read_log_figures(path):
     """The 'name = number' lines that a deck echoes into its run.log."""
     path = Path(path)
@@ -151,6 +179,11 @@ def parameter_table(run_folder, corners):
     return bench_log_table(run_folder, "model", "command.log", "parameter", PARAMETERS, corners)
 
 
+def power_table(run_folder):
+    """Supply current of each block at tt, from the ac bench's log."""
+    return bench_log_table(run_folder, "ac", "run.log", "block", POWER, ["tt"])
+
+
 def noise_table(noise_folder, corners):
     return bench_log_table(noise_folder, "noise", "run.log", "figure", NOISE, corners)
 
@@ -170,6 +203,7 @@ def main(argv=None):
     parser.add_argument("--noise", help="folder of a signoff sim of the noise bench")
     parser.add_argument("--noise-run", help="that noise run as the datasheet names it")
     parser.add_argument("--model", help="folder of the sign-off run, for the model bench's parameters")
+    parser.add_argument("--power", help="folder of the sign-off run, for the ac bench's supply currents at tt")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--config", default="signoff/gonfalon_swing.toml")
     parser.add_argument("--root", default=".")
@@ -189,6 +223,9 @@ def main(argv=None):
         if args.model:
             model += ["", *parameter_table(args.model, corners)]
         text = fill(text, "model", model, args.run)
+        text = fill(text, "powerdown", powerdown_table(rows, values, corners), args.run)
+        if args.power:
+            text = fill(text, "power", power_table(args.power), args.run)
         if args.noise:
             text = fill(text, "noise", noise_table(args.noise, corners), args.noise_run)
         path.write_text(text)

@@ -9,3 +9,23 @@ unit = "dB"
 name = "out_cm"
 figure = "ac.out_cm_v"
 unit = "V"
+
+[[spec]]
+name = "wake_up_time"
+figure = "wake.wake_us"
+max = 2
+unit = "us"
+
+[[spec]]
+name = "wake_up_time_mismatch"
+figure = "wake.wake_us"
+max = 2
+unit = "us"
+samples = 1
+corners = ["tt"]
+
+[[spec]]
+name = "pd_current_all"
+figure = "pd_current.pd_current_ua"
+unit = "uA"
+stretch = true

@@ -21,4 +21,14 @@ old corners
 <!-- generated: noise begin -->
 <!-- generated: noise end -->
 
+## Power
+
+<!-- generated: power begin -->
+<!-- generated: power end -->
+
+## Power-down
+
+<!-- generated: powerdown begin -->
+<!-- generated: powerdown end -->
+
 Hand-written text stays.
