@@ -9,14 +9,37 @@ xcopies vdda inp inn outp outn xdut.ncs_p xdut.ncs_n xdut.ncg_p xdut.ncg_n xdut.
 + xdut.pcg_p xdut.pcg_n xdut.vtg xdut.xcore.tail core_copies
 
 .control
-* Tighter tolerances, so that two solutions of one circuit agree to well under 10 uV. A failed
-* operating point stops the run at once instead of falling back on a long transient.
-option reltol=1e-4 vntol=1e-7
+* A failed operating point stops the run at once instead of falling back on a long transient.
 optran 1 1 1 1n 2n 0
+set dut = xdut.
 
-* operating point
-* ngspice's own solve from nothing: the direct iteration, gmin stepping, then source stepping, which
-* ramps the supplies under the steady reference current.
+* second start
+* The circuit is brought up with a differential output of 100 mV, by a ramp and a solve of its own,
+* and returned to level 0 by continuation. It must land on the operating point below, because a
+* difference means a second operating point.
+alterparam level = 0.1
+.include fixtures/supply_ramp.sp
+option reltol=1e-4 vntol=1e-7
+dc vlevel 0.1 0 -0.02
+let back_points = length(v(outp))
+let closure_error = vecmax(v(closure))
+if back_points ne 6
+  echo "error: the return sweep stopped after $&back_points of 6 points"
+  quit 1
+end
+if closure_error gt 1e-3
+  echo "error: a point of the return sweep is not a DC solution, its loop closures disagree by $&closure_error V"
+  quit 1
+end
+let outp_back = v(outp)[5]
+let outn_back = v(outn)[5]
+set back_plot = $curplot
+
+* operating point at level 0
+alterparam level = 0
+.include fixtures/supply_ramp.sp
+* Tighter tolerances, so that two solutions of one circuit agree to well under 10 uV.
+option reltol=1e-4 vntol=1e-7
 op
 let closure_error = v(closure)
 if closure_error gt 1e-3
@@ -55,20 +78,69 @@ echo "tail_mv = $&tail_mv"
 let supply_ua = -1e6*i(vdda)
 echo "supply_ua = $&supply_ua"
 
-* second start
-* The circuit is solved again from a differential output of 100 mV, a start of its own, and brought
-* back to the operating point by continuation. It must land on the same solution: a difference
-* means a second operating point.
-let outp_op = v(outp)
-let outn_op = v(outn)
-dc vlevel 0.1 0 -0.02
-let closure_error = vecmax(v(closure))
-if closure_error gt 1e-3
-  echo "error: a point of the return sweep is not a DC solution, its loop closures disagree by $&closure_error V"
+* vdda current by block
+* Every device of a block with a terminal other than its bulk on vdda, each read as its ids,
+* which the kit's model gives as positive for both types when on. XRPL in gs_bias is read as
+* XMNPL, the only path from vpl to vss. The reference's output device belongs to the fixture, and
+* the extracted core's devices have no known names, so the core is what is left. M7 and M8 are
+* the core's only devices on vdda, so it must match the tail current plus what the trim DAC's
+* sinks draw from ncs_p and ncs_n.
+let supply_bias_ua = 0
+foreach device xmpd xmpcm xmpcs xmpcd
+  let supply_bias_ua = supply_bias_ua + 1e6*@n.xdut.xbias.{$device}.nsg13_lv_pmos[ids]
+end
+foreach device xmcf xmnpl
+  let supply_bias_ua = supply_bias_ua + 1e6*@n.xdut.xbias.{$device}.nsg13_lv_nmos[ids]
+end
+let supply_boost_n_ua = 0
+foreach device xmp_ib xmp_bn xmp_bc xmp_bp xmp_fp xmp_fn
+  let supply_boost_n_ua = supply_boost_n_ua + 1e6*@n.xdut.xboostn.{$device}.nsg13_lv_pmos[ids]
+end
+foreach device xmn_ref
+  let supply_boost_n_ua = supply_boost_n_ua + 1e6*@n.xdut.xboostn.{$device}.nsg13_lv_nmos[ids]
+end
+let supply_boost_p_ua = 0
+foreach device xmp_ib xmp_bn xmp_bc xmp_bl xmp_tail xmp_lp xmp_ln
+  let supply_boost_p_ua = supply_boost_p_ua + 1e6*@n.xdut.xboostp.{$device}.nsg13_lv_pmos[ids]
+end
+let supply_servo_ua = 0
+foreach device xm7b xmpbias xmpt xmpi
+  let supply_servo_ua = supply_servo_ua + 1e6*@n.xdut.xservo.{$device}.nsg13_lv_pmos[ids]
+end
+let supply_replica_ua = 0
+foreach device xmpa xmpk xmpo xmpq xmpt xmtail xmpx xmpy
+  let supply_replica_ua = supply_replica_ua + 1e6*@n.xdut.xreplica.{$device}.nsg13_lv_pmos[ids]
+end
+let supply_reference_ua = 1e6*@n.xreference.xmout.nsg13_lv_pmos[ids]
+let supply_blocks_ua = supply_bias_ua + supply_boost_n_ua + supply_boost_p_ua + supply_servo_ua + supply_replica_ua
+let supply_core_ua = supply_ua - supply_reference_ua - supply_blocks_ua
+let trim_sink_ua = 0
+foreach device xms0 xms1 xms2 xms3 xms4 xms5
+  let trim_sink_ua = trim_sink_ua + 1e6*@n.xdut.xtrim.{$device}.nsg13_lv_nmos[ids]
+end
+let core_tail_error_pct = 100*(supply_core_ua/(tail_ua + trim_sink_ua) - 1)
+echo "supply_reference_ua = $&supply_reference_ua"
+echo "supply_bias_ua = $&supply_bias_ua"
+echo "supply_boost_n_ua = $&supply_boost_n_ua"
+echo "supply_boost_p_ua = $&supply_boost_p_ua"
+echo "supply_servo_ua = $&supply_servo_ua"
+echo "supply_replica_ua = $&supply_replica_ua"
+echo "supply_core_ua = $&supply_core_ua"
+echo "trim_sink_ua = $&trim_sink_ua"
+echo "core_tail_error_pct = $&core_tail_error_pct"
+* A device missing from the lists above shows here, because the smallest one carries 0.6 uA, 0.1 %
+* of the core's current.
+set supply_ok = 0
+if abs(core_tail_error_pct) le 0.05
+  set supply_ok = 1
+end
+if $supply_ok eq 0
+  echo "error: the vdda current by block is off the core's by $&core_tail_error_pct %"
   quit 1
 end
-let back = length(v(outp)) - 1
-let start_error = 1e6*(abs(v(outp)[back] - {$op_plot}.outp_op) + abs(v(outn)[back] - {$op_plot}.outn_op))
+
+* agreement of the two starts
+let start_error = 1e6*(abs(v(outp) - {$back_plot}.outp_back) + abs(v(outn) - {$back_plot}.outn_back))
 echo "op_agreement_uv = $&start_error"
 
 * open loop

@@ -7,9 +7,12 @@
 .control
 * A failed operating point stops the run at once instead of falling back on a long transient.
 optran 1 1 1 1n 2n 0
+
+* supply ramp
+set dut = xdut.
+.include fixtures/supply_ramp.sp
+
 * operating point
-* ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
-* under the steady reference current.
 op
 let closure_error = v(closure)
 if closure_error gt 1e-3

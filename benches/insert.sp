@@ -9,15 +9,20 @@
 .include fixtures/static.sp
 
 .control
-* Tighter tolerances, so that two solutions of one circuit agree to well under 10 uV. A failed
-* operating point stops the run at once instead of falling back on a long transient.
-option reltol=1e-4 vntol=1e-7
+* A failed operating point stops the run at once instead of falling back on a long transient.
 optran 1 1 1 1n 2n 0
+
+* supply ramp
+set dut = xdut.
+.include fixtures/supply_ramp.sp
+
+* Tighter tolerances, so that two solutions of one circuit agree to well under 10 uV.
+option reltol=1e-4 vntol=1e-7
 
 * inserted offsets
 * The inserted source lowers inp by insert, so the loop drives outp - outn by -insert. Each sweep
-* starts from ngspice's own operating point at the nominal state, by gmin and source stepping from
-* nothing, and each reading is the change along the sweep, by continuation.
+* starts from the operating point at the nominal state, solved from the ramp's nodesets, and each
+* reading is the change along the sweep, by continuation.
 dc vinsert 0 5m 1m
 let closure_error = vecmax(v(closure))
 if closure_error gt 1e-3

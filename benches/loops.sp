@@ -5,6 +5,11 @@
 .control
 * A failed operating point stops the run at once instead of falling back on a long transient.
 optran 1 1 1 1n 2n 0
+
+* supply ramp
+set dut = ""
+.include fixtures/supply_ramp.sp
+
 save v(ph1) v(ph1_n) v(ph1e) v(ph1e_n) v(ph2) v(ph2_n) v(vddd) v(outp) v(outn)
 save v(cmfb_hold) v(shift_p) v(shift_n) v(inp) v(inn) v(servo_hold) v(xservo.reservoir)
 save v(vlg) v(vlg_core) v(pcg_p) v(pcg_p_core) v(pcg_n) v(pcg_n_core)
@@ -12,8 +17,7 @@ save v(ncg_p) v(ncg_p_core) v(ncg_n) v(ncg_n_core) v(vtg) v(vtg_core)
 save i(vinject_vlg) i(vinject_pcg_p) i(vinject_pcg_n) i(vinject_ncg_p) i(vinject_ncg_n) i(vinject_vtg)
 
 * operating point
-* ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
-* under the steady reference current. The ac runs below start from it.
+* The ac runs below start from it.
 op
 let closure_error = abs(v(cmfb_hold) - v(vlg)) + abs(v(shift_p) - v(inp)) + abs(v(shift_n) - v(inn)) + abs(v(servo_hold) - v(xservo.reservoir))
 if closure_error gt 1e-3

@@ -23,10 +23,14 @@ XRrhigh rhigh_top 0 0 rhigh w=0.5u l=25.5u
 .option sparse
 
 .control
-option reltol=1e-4 vntol=1e-7
 optran 1 1 1 1n 2n 0
 
+* supply ramp
+set dut = xdut.
+.include fixtures/supply_ramp.sp
+
 * operating point
+option reltol=1e-4 vntol=1e-7
 op
 let closure_error = v(closure)
 if closure_error gt 1e-3

@@ -13,9 +13,12 @@ xcopies vdda inp inn outp outn xdut.ncs_p xdut.ncs_n xdut.ncg_p xdut.ncg_n xdut.
 * Default tolerances: tight ones (reltol 1e-5, vntol 1e-9) made the first point of the second
 * sweep fail at ss_cold.
 optran 1 1 1 1n 2n 0
+
+* supply ramp
+set dut = xdut.
+.include fixtures/supply_ramp.sp
+
 * operating point
-* ngspice's own solve from nothing: gmin stepping, then source stepping, which ramps the supplies
-* under the steady reference current.
 op
 let closure_error = v(closure)
 if closure_error gt 1e-3

@@ -1,6 +1,6 @@
 * switch: on-resistance and device voltages of gs_bootstrap_switch over the passed level
 
-.param level=0.6
+.param level=0.6 sum_level=0.42
 
 * supplies and phases
 vddd vddd 0 {vddd}
@@ -12,6 +12,16 @@ voff on_n 0 pulse({vddd} 0 30n 150p 150p 27.3n 62.5n)
 va a 0 {level}
 vb b 0 {level+0.01}
 xswitch vddd 0 a b on on_n gs_bootstrap_switch
+
+* summing switch at vcmi
+* The stage's summing switches pass only vcmi, 0.35 V at ff_hot to 0.49 V at ss_cold. One copy
+* reads the on-resistance as above, and one opens onto the 1.5 pF of Cs and Cf, whose step when
+* it opens gives the charge that the switch leaves on a summing node.
+vsum_a sum_a 0 {sum_level}
+vsum_b sum_b 0 {sum_level+0.01}
+xsum_r vddd 0 sum_a sum_b on on_n gs_bootstrap_switch w_pass=2u
+Csum sum_node 0 1.5p
+xsum_q vddd 0 sum_a sum_node on on_n gs_bootstrap_switch w_pass=2u
 
 .options method=gear reltol=1e-4
 
@@ -99,6 +109,35 @@ echo vgs_min_v = $&vgs_min
 echo vgs_max_v = $&vgs_max
 echo terminal_max_v = $&terminal_max
 echo gate_bulk_max_v = $&gate_bulk_max
+* summing switch at the vcmi of ff_hot, tt and ss_cold
+* A negative charge lowers the summing node.
+foreach sum_level 0.35 0.42 0.49
+  alterparam sum_level = $sum_level
+  reset
+  save sum_node vsum_b#branch
+  tran 20p 70n
+  let isum = -1
+  let before = -1
+  let after = -1
+  meas tran isum find i(vsum_b) at=56n
+  meas tran before find v(sum_node) at=57n
+  meas tran after find v(sum_node) at=65n
+  if isum = -1
+    let failed = 1
+  end
+  if before = -1
+    let failed = 1
+  end
+  if after = -1
+    let failed = 1
+  end
+  let sum_ron = 0.01 / abs(isum)
+  let sum_charge = 1.5e-12 * (after - before) * 1e15
+  let millivolts = $sum_level * 1000
+  echo sum_ron_{$&millivolts}mv_ohm = $&sum_ron
+  echo sum_charge_{$&millivolts}mv_fc = $&sum_charge
+end
+
 if failed = 1
   echo switch: a measure did not fire
   quit 1

@@ -4,10 +4,13 @@
 * While on is high the capacitor is placed between a and the gate, so V_GS stays near vddd
 * wherever a sits. Between gate, drain and source no device sees more than vddd in either
 * phase, and the edges overshoot it by at most 4 % (switch bench, terminal_max_v).
-.subckt gs_bootstrap_switch vddd vss a b on on_n
+.subckt gs_bootstrap_switch vddd vss a b on on_n w_pass=8u
 
 * pass device
-XMpass b gate a vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u   ; 200 Ohm at ss_cold with V_GS near 1 V, shared inner junction on b
+* Four fingers at any width, with the two inner strips on b. The default 8 um gives 200 Ohm at
+* ss_cold with V_GS near 1 V.
+XMpass b gate a vss sg13_lv_nmos w={w_pass} l=0.13u ng=4 ad={0.19u*w_pass} as={0.265u*w_pass}
++ pd={1.52u+w_pass} ps={2.12u+1.5*w_pass}
 
 * boost capacitor
 XCboost boost_top boost_bottom cap_cmim w=14.09u l=14.09u   ; 300 fF, ten times the gate node, so V_GS loses about 10 % to charge sharing

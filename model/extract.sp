@@ -12,10 +12,14 @@ xcopies vdda inp inn outp outn xdut.ncs_p xdut.ncs_n xdut.ncg_p xdut.ncg_n xdut.
 Ivcmi_load vcmi 0 dc 0
 
 .control
-option reltol=1e-4 vntol=1e-7
 optran 1 1 1 1n 2n 0
 
+* supply ramp
+set dut = xdut.
+.include ../benches/fixtures/supply_ramp.sp
+
 * operating point
+option reltol=1e-4 vntol=1e-7
 op
 let closure_error = v(closure)
 if closure_error gt 1e-3
@@ -83,8 +87,10 @@ wrdata model_swing.txt gain_db
 unset appendwrite
 
 * trim step, eight codes up
+* The nodesets still hold the ramp's last point at code 32, close to this one.
 alterparam trim_code=40
 reset
+option reltol=1e-4 vntol=1e-7
 op
 let out_diff_40 = v(outp) - v(outn)
 echo "op_out_diff_40_v = $&out_diff_40"
