@@ -18,6 +18,7 @@ set dut = xdut.
 * and returned to level 0 by continuation. It must land on the operating point below, because a
 * difference means a second operating point.
 alterparam level = 0.1
+reset
 .include fixtures/supply_ramp.sp
 option reltol=1e-4 vntol=1e-7
 dc vlevel 0.1 0 -0.02
@@ -37,6 +38,7 @@ set back_plot = $curplot
 
 * operating point at level 0
 alterparam level = 0
+reset
 .include fixtures/supply_ramp.sp
 * Tighter tolerances, so that two solutions of one circuit agree to well under 10 uV.
 option reltol=1e-4 vntol=1e-7
