@@ -13,6 +13,8 @@ from measure.command import BenchError, environment
 ROOT = Path(__file__).resolve().parent.parent
 PHASES_BENCH = ROOT / "tests/logic/gs_phases_tb.sv"
 RESET_BENCH = ROOT / "tests/logic/gs_phases_reset_tb.sv"
+POWER_DOWN_BENCH = ROOT / "tests/logic/gs_phases_pd_tb.sv"
+HOLD_DEFAULT = re.compile(r"\bparameter\s+int\s+HoldConversions\s*=\s*(\d+)\s*[,)]")
 MODEL_BODY = ROOT / "benches/logic_model.sp"
 MODEL_CYCLES = 7
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -50,10 +52,21 @@ def cell_models():
     return models
 
 
-def icarus(work, name, sources, bench, figure):
+def hold_conversions(text):
+    """The default servo hold count of gs_phases, from its source."""
+    values = HOLD_DEFAULT.findall(text)
+    if len(values) != 1:
+        raise BenchError(f"{len(values)} defaults of HoldConversions in gs_phases, expected exactly one")
+    if int(values[0]) < 1:
+        raise BenchError(f"HoldConversions defaults to {values[0]}, so the servo is never held")
+    return int(values[0])
+
+
+def icarus(work, name, sources, bench, figure, parameters=None):
     """Compile and run one Icarus bench, and return its count."""
     image = work / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", image, *sources, bench], work / f"{name}.compile.log", work)
+    overrides = [f"-P{Path(bench).stem}.{key}={value}" for key, value in (parameters or {}).items()]
+    run(["iverilog", "-g2012", *overrides, "-o", image, *sources, bench], work / f"{name}.compile.log", work)
     output = run(["vvp", "-n", image], work / f"{name}.log", work)
     return count(output, figure, name)
 
@@ -155,10 +168,14 @@ def main():
         routed = routed_netlist(work)
         models = cell_models()
         rtl = [ROOT / "rtl/gs_phases.sv"]
+        count_parameter = {"HoldConversions": hold_conversions(rtl[0].read_text())}
 
         figures = {
             "bench_rtl_failures": icarus(work, "phases_rtl", rtl, PHASES_BENCH, "failures"),
             "bench_routed_failures": icarus(work, "phases_routed", models + [routed], PHASES_BENCH, "failures"),
+            "bench_pd_rtl_failures": icarus(work, "pd_rtl", rtl, POWER_DOWN_BENCH, "failures", count_parameter),
+            "bench_pd_routed_failures": icarus(work, "pd_routed", models + [routed], POWER_DOWN_BENCH, "failures",
+                                               count_parameter),
             "reset_unknowns_rtl": icarus(work, "reset_rtl", rtl, RESET_BENCH, "reset_unknowns"),
             "reset_unknowns_routed": icarus(work, "reset_routed", models + [routed], RESET_BENCH,
                                             "reset_unknowns"),
@@ -176,8 +193,8 @@ def main():
         print(f"logic.bench: {error}", file=sys.stderr)
         return 1
 
-    failures = (figures["bench_rtl_failures"] + figures["bench_routed_failures"] + figures["flop_failures"]
-                + model["failures"])
+    failures = (figures["bench_rtl_failures"] + figures["bench_routed_failures"] + figures["bench_pd_rtl_failures"]
+                + figures["bench_pd_routed_failures"] + figures["flop_failures"] + model["failures"])
     print(f"failures = {failures}")
     print(f"reset_unknowns = {figures['reset_unknowns_rtl'] + figures['reset_unknowns_routed']}")
     for name, value in figures.items():
