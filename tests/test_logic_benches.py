@@ -11,6 +11,7 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus
 
 RTL = ROOT / "rtl/gs_phases.sv"
 PD_BENCH = "tests/logic/gs_phases_pd_tb.sv"
+HOLD = hold_conversions(RTL.read_text())
 
 
 def run_bench(tmp_path, rtl_text, bench, figure, hold=None):
@@ -28,7 +29,7 @@ def run_bench(tmp_path, rtl_text, bench, figure, hold=None):
 def test_rtl_passes_every_bench(tmp_path):
     assert run_bench(tmp_path, RTL.read_text(), "tests/logic/gs_phases_tb.sv", "failures") == 0
     assert run_bench(tmp_path, RTL.read_text(), "tests/logic/gs_phases_reset_tb.sv", "reset_unknowns") == 0
-    assert run_bench(tmp_path, RTL.read_text(), PD_BENCH, "failures", hold_conversions(RTL.read_text())) == 0
+    assert run_bench(tmp_path, RTL.read_text(), PD_BENCH, "failures", HOLD) == 0
 
 
 @pytest.mark.parametrize("slip", [
@@ -73,14 +74,16 @@ def test_bench_count_needs_exactly_one_line():
 def test_power_down_slips_fail_the_bench(tmp_path, slip):
     text = RTL.read_text()
     assert slip[0] in text
-    assert run_bench(tmp_path, text.replace(slip[0], slip[1]), PD_BENCH, "failures", 16) > 0
+    assert run_bench(tmp_path, text.replace(slip[0], slip[1]), PD_BENCH, "failures", HOLD) > 0
 
 
 def test_power_down_bench_checks_the_count_it_is_given(tmp_path):
-    text = RTL.read_text().replace("HoldConversions = 16", "HoldConversions = 12")
-    assert run_bench(tmp_path, text, PD_BENCH, "failures", 12) == 0
-    assert run_bench(tmp_path, text, PD_BENCH, "failures", 16) > 0
-    assert run_bench(tmp_path, RTL.read_text(), PD_BENCH, "failures", 15) > 0
+    other = HOLD + 5
+    text, replaced = re.subn(rf"HoldConversions = {HOLD}\b", f"HoldConversions = {other}", RTL.read_text())
+    assert replaced == 1
+    assert run_bench(tmp_path, text, PD_BENCH, "failures", other) == 0
+    assert run_bench(tmp_path, text, PD_BENCH, "failures", HOLD) > 0
+    assert run_bench(tmp_path, RTL.read_text(), PD_BENCH, "failures", HOLD + 1) > 0
 
 
 @pytest.mark.parametrize("slip", [
@@ -95,10 +98,11 @@ def test_power_down_left_out_of_the_clear_is_unknown(tmp_path, slip):
 
 
 def test_hold_count_is_read_from_the_default():
-    assert hold_conversions(RTL.read_text()) == 16
     assert hold_conversions("module m #(\n    parameter int HoldConversions = 23\n) ();") == 23
     with pytest.raises(BenchError):
         hold_conversions("module m #(parameter int Hold = 16) ();")
+    with pytest.raises(BenchError):
+        hold_conversions("module m #(parameter int HoldConversions = HOLD) ();")
     with pytest.raises(BenchError):
         hold_conversions("parameter int HoldConversions = 16,\nparameter int HoldConversions = 8)")
     with pytest.raises(BenchError):
