@@ -1,6 +1,7 @@
 """Model bench: extracts the OTA model at the corner, then runs the stage with it and with the transistors."""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -13,6 +14,7 @@ import numpy as np
 from measure import MeasureError, read_wrdata
 from measure.command import BenchError, environment, write_spiceinit
 from measure.settle import settle_time
+from measure.wake import stretches, wake_times
 from model.extract import ExtractError, fit_compression, fit_open_loop, read_columns, read_figures
 from model.thd import amplitude, end_of_amplify, thd_db
 
@@ -33,6 +35,17 @@ EXTRACT_FIGURES = ("op_out_diff_v", "op_gm_s", "op_cgg_f", "op_tail_a", "op_vcmi
                    "dc_vcmi_drop_v", "op_out_diff_40_v")
 VCMI_LOAD = 10e-6
 TRIM_CODES = (32, 40)
+
+# The power-down parameters are not extracted here. They are fitted to the transistors' wake
+# bench at each corner and kept in this table.
+POWER_DOWN_TABLE = ROOT / "model" / "power_down_by_corner.csv"
+POWER_DOWN_COLUMNS = ("corner", "tau_wake_us", "ipd_ua")
+PD_CURRENT_SPAN = 10e-9
+
+# The model wakes in about 0.6 tau_wake, and its error is steady well before the record ends.
+WAKE_FALL = 20e-9
+WAKE_RECORD_TAUS = 2
+WAKE_RECORD_MARGIN = 0.2e-6
 
 
 def read_body(path, drop=()):
@@ -72,6 +85,7 @@ class Bench:
         self.directory = Path(environment("SIGNOFF_DIR")).resolve()
         self.header = Path(environment("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        self.corner = environment("SIGNOFF_CORNER")
         for path in (self.directory, self.header, self.netlist, MODEL_OSDI):
             if not path.exists():
                 raise BenchError(f"{path}: does not exist (make model builds the OSDI)")
@@ -128,7 +142,7 @@ def unity_frequency(freq, gain):
     return math.exp(math.log(freq[index - 1]) + fraction * (math.log(freq[index]) - math.log(freq[index - 1])))
 
 
-def extract(bench):
+def extract(bench, power_down):
     output = bench.run("model_extract", "gonfalon_swing model extraction, transistors",
                        read_body("model/extract.sp"))
     op = read_figures(output, EXTRACT_FIGURES)
@@ -147,7 +161,7 @@ def extract(bench):
         "trim_step": -(op["op_out_diff_40_v"] - op["op_out_diff_v"]) / (TRIM_CODES[1] - TRIM_CODES[0]),
         "cin": op["op_cgg_f"], "cout": 0.0, "vcmi_level": op["op_vcmi_v"],
         "rvcmi": op["dc_vcmi_drop_v"] / VCMI_LOAD, "vibias": op["op_ibias_v"], "rcm": 10.0,
-        "idda": op["op_idda_a"],
+        "idda": op["op_idda_a"], **power_down,
     }
     if order < 1.0:
         raise BenchError(f"gain compression of order {order:.3g} is softer than the model takes (1)")
@@ -224,6 +238,53 @@ def _settle_record(bench, tag):
     return time_points, vod, ph2
 
 
+def power_down_parameters(path, corner):
+    """ipd and tau_wake of the model at `corner`, from the table of power-down by corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such table")
+    rows = list(csv.DictReader(path.read_text().splitlines()))
+    if not rows or set(rows[0]) != set(POWER_DOWN_COLUMNS):
+        raise BenchError(f"{path}: the columns must be {', '.join(POWER_DOWN_COLUMNS)}")
+    found = [row for row in rows if row["corner"] == corner]
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} rows for corner {corner}, expected exactly one")
+    try:
+        tau_wake = float(found[0]["tau_wake_us"]) * 1e-6
+        ipd = float(found[0]["ipd_ua"]) * 1e-6
+    except (TypeError, ValueError):
+        raise BenchError(f"{path}: the row of {corner} is not two numbers") from None
+    if not (math.isfinite(tau_wake) and tau_wake > 0 and math.isfinite(ipd) and ipd >= 0):
+        raise BenchError(f"{path}: {corner} needs a positive tau_wake_us and an ipd_ua of 0 or more")
+    return {"ipd": ipd, "tau_wake": tau_wake}
+
+
+def power_down_figures(time_points, vectors):
+    """Wake-up time after the fall of pd, and the supply current over the last 10 ns before it."""
+    *wake_vectors, idda = vectors
+    times, _, _ = wake_times(time_points, *wake_vectors)
+    fall = stretches(time_points, wake_vectors[-1], wake_vectors[-2])[0][0]
+    before = (time_points >= fall - PD_CURRENT_SPAN) & (time_points < fall)
+    if fall - PD_CURRENT_SPAN < time_points[0] or np.count_nonzero(before) < 2:
+        raise MeasureError(f"pd falls at {fall * 1e9:.4g} ns, too early to read the supply current before it")
+    current = float(np.trapezoid(idda[before], time_points[before]) / np.ptp(time_points[before]))
+    return times[0], current
+
+
+def waking(bench, parameters):
+    """The model's wake-up from an unbounded power-down, and its supply current in power-down."""
+    stop = WAKE_FALL + WAKE_RECORD_TAUS * parameters["tau_wake"] + WAKE_RECORD_MARGIN
+    bench.run("model_wake", "gonfalon_swing wake, model",
+              bench.model_lines(parameters) + [f".param wake_stop={stop:.6g}"] + read_body("model/wake.sp"))
+    try:
+        time_points, vectors = read_wrdata(bench.file("model_wake.txt"), 7)
+        wake, current = power_down_figures(time_points, vectors)
+    except MeasureError as error:
+        raise BenchError(f"model wake: {error}") from None
+    return {"model_wake_us": wake * 1e6, "tau_wake_us": parameters["tau_wake"] * 1e6,
+            "ipd_ua": parameters["ipd"] * 1e6, "model_pd_supply_ua": current * 1e6}
+
+
 def distortion(bench, parameters):
     bench.run("model_thd", "gonfalon_swing THD, model", bench.model_lines(parameters) + read_body("model/thd.sp"))
     try:
@@ -244,9 +305,11 @@ def main(argv=None):
 
     try:
         bench = Bench()
-        parameters, figures = extract(bench)
+        power_down = power_down_parameters(POWER_DOWN_TABLE, bench.corner)
+        parameters, figures = extract(bench, power_down)
         figures.update(distortion(bench, parameters))
         figures.update(settling(bench, parameters))
+        figures.update(waking(bench, parameters))
     except (BenchError, ExtractError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1

@@ -1,12 +1,12 @@
-// gs_ota: behavioural model of the gs_analog OTA (core, gain boost, replica tail, bias, CMFB)
+// gs_ota: behavioural model of the gs_analog OTA (core, gain boost, replica tail, bias, CMFB, power-down)
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5);
-    inout vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5;
-    electrical vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5;
-    electrical pole, lag;
+module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5, pd);
+    inout vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5, pd;
+    electrical vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, trim1, trim2, trim3, trim4, trim5, pd;
+    electrical pole, lag, awake;
 
     // small signal
     parameter real gain_db = 87.0 from (0:200);         // DC differential gain
@@ -32,7 +32,13 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
     parameter real rcm = 10.0 from (0:inf);             // common-mode hold, resistance of the stiff loop (Ohm)
     parameter real idda = 1.28e-3 from [0:inf);         // analog supply current (A)
 
-    real a0, ro, wp2, wdp, wdz, vid, code, idiff, iboost, vod, vocm;
+    // power-down
+    parameter real ipd = 0.1e-6 from [0:inf);           // analog supply current in power-down (A)
+    parameter real tau_wake = 0.3e-6 from (0:inf);      // time constant of the recovery after pd falls (s)
+    parameter real tau_sleep = 2e-9 from (0:inf);       // time constant of the fall into power-down (s)
+    parameter real rrelease = 1e9 from (0:inf);         // pull to vss of the released outputs and bias ports (Ohm)
+
+    real a0, ro, wp2, wdp, wdz, vid, code, idiff, iboost, vod, vocm, asleep, tau, on;
 
     analog begin
         a0 = pow(10.0, gain_db/20.0);
@@ -40,6 +46,18 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
         wp2 = `M_TWO_PI*fp2;
         wdp = `M_TWO_PI*fdoublet_pole;
         wdz = `M_TWO_PI*fdoublet_zero;
+
+        // activity, 0 in power-down and 1 when awake
+        // A first-order node follows pd: it falls within a few ns and recovers with tau_wake.
+        // Every drive of the outputs and bias ports and the supply current above ipd scale with it.
+        asleep = 0.5*(1.0 + tanh((V(pd, vss) - 0.5*V(vddd, vss))/0.02));
+        tau = asleep*tau_sleep + (1.0 - asleep)*tau_wake;
+        I(awake, vss) <+ 1e-9*(V(awake, vss) - (1.0 - asleep))/tau;
+        I(awake, vss) <+ 1e-9*ddt(V(awake, vss));
+
+        // The activity is clamped to 0 to 1. Unclamped, the model bench's ac run found no
+        // operating point at tt.
+        on = min(max(V(awake, vss), 0.0), 1.0);
 
         // trim code from the digital inputs
         // A smooth threshold at half of vddd keeps the model continuous.
@@ -68,15 +86,17 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
         // The incremental output conductance is (1 + (vod/vknee)^(2 knee_order))/ro, so the
         // incremental gain falls to half at vod = vknee.
         vod = V(outp, outn);
-        I(outn, outp) <+ iboost;
-        I(outp, outn) <+ vod/ro*(1.0 + pow(vod*vod/(vknee*vknee) + 1e-30, knee_order)/(2.0*knee_order + 1.0));
+        I(outn, outp) <+ on*iboost;
+        I(outp, outn) <+ on*vod/ro*(1.0 + pow(vod*vod/(vknee*vknee) + 1e-30, knee_order)/(2.0*knee_order + 1.0));
 
         // ideal common-mode hold
         // The CMFB, the servo and the load gates are not modelled: a stiff loop holds the output
         // common mode at vcm and moves no differential charge.
         vocm = 0.5*(V(outp, vss) + V(outn, vss));
-        I(outp, vss) <+ 0.5*(vocm - V(vcm, vss))/rcm;
-        I(outn, vss) <+ 0.5*(vocm - V(vcm, vss))/rcm;
+        I(outp, vss) <+ on*0.5*(vocm - V(vcm, vss))/rcm;
+        I(outn, vss) <+ on*0.5*(vocm - V(vcm, vss))/rcm;
+        I(outp, vss) <+ V(outp, vss)/rrelease;
+        I(outn, vss) <+ V(outn, vss)/rrelease;
 
         // port loads
         I(inp, vss) <+ cin*ddt(V(inp, vss));
@@ -85,8 +105,8 @@ module gs_ota(vdda, vddd, vss, inp, inn, outp, outn, vcm, vcmi, ibias, trim0, tr
         I(outn, vss) <+ cout*ddt(V(outn, vss));
 
         // bias ports
-        I(vcmi, vss) <+ (V(vcmi, vss) - vcmi_level)/rvcmi;
-        I(ibias, vss) <+ V(ibias, vss)*10e-6/vibias;
-        I(vdda, vss) <+ idda;
+        I(vcmi, vss) <+ on*(V(vcmi, vss) - vcmi_level)/rvcmi + V(vcmi, vss)/rrelease;
+        I(ibias, vss) <+ on*V(ibias, vss)*10e-6/vibias + V(ibias, vss)/rrelease;
+        I(vdda, vss) <+ ipd + on*(idda - ipd);
     end
 endmodule

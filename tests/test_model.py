@@ -1,13 +1,18 @@
 import math
+import shutil
+import subprocess
+import tomllib
 
 import numpy as np
 import pytest
 
-from measure import MeasureError
-from model.bench import BenchError, model_wrapper, read_body, unity_frequency
+from measure import MeasureError, read_wrdata
+from model.bench import (POWER_DOWN_TABLE, BenchError, model_wrapper, power_down_figures, power_down_parameters,
+                         read_body, unity_frequency)
 from model.extract import ExtractError, fit_compression, fit_open_loop, read_columns, read_figures, response
 from model.thd import amplitude, end_of_amplify, harmonic_bins, thd_db
 from tests.helpers import ROOT
+from tests.test_wake import US, Record, settling
 
 CASES = ROOT / "tests" / "cases"
 NS = 1e-9
@@ -170,3 +175,141 @@ def test_body_drops_the_transistor_ota():
     assert any(line.startswith(f".include {ROOT / 'benches' / 'fixtures' / 'stage.sp'}") for line in body)
     with pytest.raises(BenchError):
         read_body("benches/no_such_deck.sp")
+
+
+# power-down
+
+TABLE_HEADER = "corner,tau_wake_us,ipd_ua\n"
+
+
+def write_table(tmp_path, text):
+    path = tmp_path / "power_down_by_corner.csv"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("rows", [["tt,0.3,0.1", "ff_hot,1.25,2.5"], ["ff_hot,1.25,2.5", "tt,0.3,0.1"]])
+def test_power_down_parameters_of_each_corner(tmp_path, rows):
+    path = write_table(tmp_path, TABLE_HEADER + "\n".join(rows) + "\n")
+    assert power_down_parameters(path, "tt") == pytest.approx({"ipd": 0.1e-6, "tau_wake": 0.3e-6})
+    assert power_down_parameters(path, "ff_hot") == pytest.approx({"ipd": 2.5e-6, "tau_wake": 1.25e-6})
+
+
+def test_power_down_table_covers_every_corner():
+    limits = tomllib.loads((ROOT / "signoff/gonfalon_swing.limits.toml").read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    assert len(corners) == 5
+    for corner in corners:
+        values = power_down_parameters(POWER_DOWN_TABLE, corner)
+        assert values["tau_wake"] > 0 and values["ipd"] >= 0
+
+
+@pytest.mark.parametrize("text, corner", [
+    (TABLE_HEADER + "tt,0.3,0.1\n", "ss_cold"),
+    (TABLE_HEADER + "tt,0.3,0.1\ntt,0.4,0.1\n", "tt"),
+    (TABLE_HEADER + "tt,0.3us,0.1\n", "tt"),
+    (TABLE_HEADER + "tt,0.3\n", "tt"),
+    (TABLE_HEADER + "tt,0,0.1\n", "tt"),
+    (TABLE_HEADER + "tt,0.3,-0.1\n", "tt"),
+    (TABLE_HEADER + "tt,nan,0.1\n", "tt"),
+    ("corner,tau_us,ipd_ua\ntt,0.3,0.1\n", "tt"),
+    ("", "tt"),
+])
+def test_power_down_table_that_cannot_be_read_fails(tmp_path, text, corner):
+    with pytest.raises(BenchError):
+        power_down_parameters(write_table(tmp_path, text), corner)
+    with pytest.raises(BenchError):
+        power_down_parameters(tmp_path / "no_such_table.csv", "tt")
+
+
+def wake_record(tmp_path, fall, error_index, cm_index, before, after):
+    """A clocked record from the wake tests on a 0.1 ns grid, with a supply current column."""
+    error, cm = settling([error_index], [cm_index])
+    record = Record([fall], [], 1.5 * US, error, cm)
+    time_points, vectors = read_wrdata(record.write(tmp_path / "wake.txt"), 6)
+    grid = np.union1d(time_points, np.linspace(0, 1.5 * US, 15001))
+    vectors = [np.interp(grid, time_points, vector) for vector in vectors]
+    return record, grid, vectors + [np.where(grid < fall + 1e-9, before, after)]
+
+
+@pytest.mark.parametrize("error_index, cm_index, before", [(5, 2, 0.4e-6), (2, 6, 3e-6)])
+def test_model_wake_and_power_down_current(tmp_path, error_index, cm_index, before):
+    fall = 0.3 * US
+    record, time_points, vectors = wake_record(tmp_path, fall, error_index, cm_index, before, 1.3e-3)
+    wake, current = power_down_figures(time_points, vectors)
+    assert wake == pytest.approx(record.probe(0, max(error_index, cm_index)) - fall, abs=1e-9)
+    assert current == pytest.approx(before, rel=1e-3)
+
+
+def test_power_down_current_leaves_out_the_start(tmp_path):
+    # a 50 uA start more than 10 ns before the fall of pd is not counted
+    fall = 0.3 * US
+    _, time_points, vectors = wake_record(tmp_path, fall, 3, 3, 0.4e-6, 1.3e-3)
+    vectors[6] = np.where(time_points < fall - 12e-9, 50e-6, vectors[6])
+    assert power_down_figures(time_points, vectors)[1] == pytest.approx(0.4e-6, rel=1e-3)
+
+
+def test_model_wake_record_that_cannot_be_read_fails(tmp_path):
+    _, time_points, vectors = wake_record(tmp_path, 8e-9, 3, 3, 0.4e-6, 1.3e-3)
+    with pytest.raises(MeasureError, match="too early"):
+        power_down_figures(time_points, vectors)
+    _, time_points, vectors = wake_record(tmp_path, 0.3 * US, 3, 3, 0.4e-6, 1.3e-3)
+    vectors[5] = np.full_like(time_points, 1.2)
+    with pytest.raises(MeasureError):
+        power_down_figures(time_points, vectors)
+    with pytest.raises(MeasureError):
+        read_wrdata(ROOT / "tests/cases/wake/wake_garbled.txt", 7)
+
+
+POWER_DOWN_DECK = """* gs_ota in power-down and waking
+.control
+pre_osdi gs_ota.osdi
+set num_threads=1
+tran 2n 5u
+wrdata power_down.txt i(vdda) v(outp) v(outn) v(vcmi)
+quit
+.endc
+Vdda vdda 0 1.2
+Vddd vddd 0 1.2
+Vpd pd 0 PWL(0 1.2 1u 1.2 1.001u 0 4u 0 4.001u 1.2)
+Vinp inp 0 0.42
+Vinn inn 0 0.42
+Vcm vcm 0 0.6
+Rib vdda ibias 78k
+Cl_p outp 0 1p
+Cl_n outn 0 1p
+Nota vdda vddd 0 inp inn outp outn vcm vcmi ibias 0 0 0 0 0 0 pd gs_ota_card
+.model gs_ota_card gs_ota idda=1.28m ipd=0.2u tau_wake=0.3u
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
+                    reason="OpenVAF or ngspice is not installed")
+def test_compiled_model_powers_down_and_wakes(tmp_path):
+    subprocess.run(["openvaf", str(ROOT / "model" / "gs_ota.va"), "-o", str(tmp_path / "gs_ota.osdi")],
+                   check=True, capture_output=True)
+    (tmp_path / "power_down.sp").write_text(POWER_DOWN_DECK)
+    subprocess.run(["ngspice", "-b", "power_down.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "power_down.txt")
+    time = data[:, 0]
+
+    def at(column, instant):
+        return float(np.interp(instant, time, data[:, column]))
+
+    # supply current: ipd and the reference resistor's 1.2 nA in pd, first order after pd falls
+    supply = 1
+    assert -at(supply, 0.9e-6) == pytest.approx(0.2e-6, rel=0.02)
+    awake = -at(supply, 3.9e-6)
+    assert awake == pytest.approx(1.28e-3 + 10e-6, rel=0.02)
+    assert -at(supply, 1.001e-6 + 0.3e-6) == pytest.approx((1 - math.exp(-1)) * awake, rel=0.03)
+    assert -at(supply, 1.001e-6 + 0.6e-6) == pytest.approx((1 - math.exp(-2)) * awake, rel=0.03)
+    assert -at(supply, 4.1e-6) == pytest.approx(0.2e-6, rel=0.02)
+
+    # outputs and vcmi released in pd, held once awake, and left where they were when pd rises again
+    cm = (data[:, 3] + data[:, 5]) / 2
+    assert abs(float(np.interp(0.9e-6, time, cm))) < 1e-3
+    assert abs(at(7, 0.9e-6)) < 1e-3
+    assert float(np.interp(3.9e-6, time, cm)) == pytest.approx(0.6, abs=1e-3)
+    assert at(7, 3.9e-6) == pytest.approx(0.42, abs=1e-3)
+    assert float(np.interp(4.9e-6, time, cm)) == pytest.approx(0.6, abs=1e-3)

@@ -224,6 +224,18 @@ parameters by corner, generated from that run. The row model_settling takes the 
 error. The settle deck starts its slow loops from the corner's static levels, and the model's run
 of it leaves that start out, because the model holds its output common mode ideally.
 
+The model takes pd from the clock drivers. An internal activity node follows pd with a first-order
+lag, falling within a few nanoseconds and recovering with the time constant tau_wake once pd
+falls. Every drive of the outputs and bias ports scales with the activity, so in power-down the
+outputs, vcmi and ibias are released to weak pulls to vss and the supply current falls to ipd.
+Neither parameter is extracted. Both are fitted to the transistors' wake bench at each corner and
+kept in model/power_down_by_corner.csv, which the model bench reads at its corner and fails
+without. The bench then runs the stage with the model from an operating point solved with pd
+high, releases pd at 20 ns, and prints the model's wake-up time (model_wake_us, measured as in the
+wake bench) and its supply current over the last 10 ns of power-down (model_pd_supply_ua). With
+tau_wake at 0.3 us the model wakes in 0.187 us at tt, three conversions after pd falls, so the
+wake-up moves in whole conversions of 62.5 ns.
+
 ## Setting up
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog for the
