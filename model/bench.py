@@ -42,10 +42,14 @@ POWER_DOWN_TABLE = ROOT / "model" / "power_down_by_corner.csv"
 POWER_DOWN_COLUMNS = ("corner", "tau_wake_us", "ipd_ua")
 PD_CURRENT_SPAN = 10e-9
 
-# The model wakes in about 0.6 tau_wake, and its error is steady well before the record ends.
+# The model wakes in 0.5 to 0.65 tau_wake. A record that stops too soon after that reads its
+# settled error too early and the wake-up early with it, so the record must run on for half a
+# tau_wake and four conversions past the wake-up.
 WAKE_FALL = 20e-9
-WAKE_RECORD_TAUS = 2
-WAKE_RECORD_MARGIN = 0.2e-6
+WAKE_RECORD_TAUS = 1.5
+WAKE_RECORD_MARGIN = 0.3e-6
+WAKE_TAIL_TAUS = 0.5
+WAKE_TAIL = 4 * 62.5e-9
 
 
 def read_body(path, drop=()):
@@ -259,11 +263,15 @@ def power_down_parameters(path, corner):
     return {"ipd": ipd, "tau_wake": tau_wake}
 
 
-def power_down_figures(time_points, vectors):
+def power_down_figures(time_points, vectors, tau_wake):
     """Wake-up time after the fall of pd, and the supply current over the last 10 ns before it."""
     *wake_vectors, idda = vectors
     times, _, _ = wake_times(time_points, *wake_vectors)
     fall = stretches(time_points, wake_vectors[-1], wake_vectors[-2])[0][0]
+    needed = times[0] + WAKE_TAIL_TAUS * tau_wake + WAKE_TAIL
+    if time_points[-1] - fall < needed:
+        raise MeasureError(f"the record ends {(time_points[-1] - fall) * 1e6:.4g} us after pd falls, and a "
+                           f"wake-up of {times[0] * 1e6:.4g} us needs {needed * 1e6:.4g} us")
     before = (time_points >= fall - PD_CURRENT_SPAN) & (time_points < fall)
     if fall - PD_CURRENT_SPAN < time_points[0] or np.count_nonzero(before) < 2:
         raise MeasureError(f"pd falls at {fall * 1e9:.4g} ns, too early to read the supply current before it")
@@ -278,7 +286,7 @@ def waking(bench, parameters):
               bench.model_lines(parameters) + [f".param wake_stop={stop:.6g}"] + read_body("model/wake.sp"))
     try:
         time_points, vectors = read_wrdata(bench.file("model_wake.txt"), 7)
-        wake, current = power_down_figures(time_points, vectors)
+        wake, current = power_down_figures(time_points, vectors, parameters["tau_wake"])
     except MeasureError as error:
         raise BenchError(f"model wake: {error}") from None
     return {"model_wake_us": wake * 1e6, "tau_wake_us": parameters["tau_wake"] * 1e6,

@@ -236,7 +236,7 @@ def wake_record(tmp_path, fall, error_index, cm_index, before, after):
 def test_model_wake_and_power_down_current(tmp_path, error_index, cm_index, before):
     fall = 0.3 * US
     record, time_points, vectors = wake_record(tmp_path, fall, error_index, cm_index, before, 1.3e-3)
-    wake, current = power_down_figures(time_points, vectors)
+    wake, current = power_down_figures(time_points, vectors, 0.3 * US)
     assert wake == pytest.approx(record.probe(0, max(error_index, cm_index)) - fall, abs=1e-9)
     assert current == pytest.approx(before, rel=1e-3)
 
@@ -246,17 +246,26 @@ def test_power_down_current_leaves_out_the_start(tmp_path):
     fall = 0.3 * US
     _, time_points, vectors = wake_record(tmp_path, fall, 3, 3, 0.4e-6, 1.3e-3)
     vectors[6] = np.where(time_points < fall - 12e-9, 50e-6, vectors[6])
-    assert power_down_figures(time_points, vectors)[1] == pytest.approx(0.4e-6, rel=1e-3)
+    assert power_down_figures(time_points, vectors, 0.3 * US)[1] == pytest.approx(0.4e-6, rel=1e-3)
+
+
+def test_record_that_stops_soon_after_the_wake_up_fails(tmp_path):
+    # wake-up at conversion 5, 0.37 us after the fall, and the record ends 1.2 us after it
+    fall = 0.3 * US
+    _, time_points, vectors = wake_record(tmp_path, fall, 5, 2, 0.4e-6, 1.3e-3)
+    assert power_down_figures(time_points, vectors, 1.1 * US)[0] == pytest.approx(0.37 * US, abs=0.01 * US)
+    with pytest.raises(MeasureError, match="record ends"):
+        power_down_figures(time_points, vectors, 1.3 * US)
 
 
 def test_model_wake_record_that_cannot_be_read_fails(tmp_path):
     _, time_points, vectors = wake_record(tmp_path, 8e-9, 3, 3, 0.4e-6, 1.3e-3)
     with pytest.raises(MeasureError, match="too early"):
-        power_down_figures(time_points, vectors)
+        power_down_figures(time_points, vectors, 0.3 * US)
     _, time_points, vectors = wake_record(tmp_path, 0.3 * US, 3, 3, 0.4e-6, 1.3e-3)
     vectors[5] = np.full_like(time_points, 1.2)
     with pytest.raises(MeasureError):
-        power_down_figures(time_points, vectors)
+        power_down_figures(time_points, vectors, 0.3 * US)
     with pytest.raises(MeasureError):
         read_wrdata(ROOT / "tests/cases/wake/wake_garbled.txt", 7)
 
