@@ -22,7 +22,7 @@ XM7 pcs_p vlg_left vdda vdda sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p p
 XM8 pcs_n vlg_right vdda vdda sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u   ; as in gs_core
 XM5 outn pcg_p pcs_p vdda sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; as in gs_core
 XM6 outp pcg_n pcs_n vdda sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u   ; as in gs_core
-Xamp amp_vdda vss sense_p sense_n vpl drive_p drive_n ib gs_boost_n
+Xamp amp_vdda vss sense_p sense_n vpl drive_p drive_n ib vss amp_vdda gs_boost_n
 Iib ib vss 10u
 
 Ibranch_left outn vss 300u
@@ -48,7 +48,7 @@ XM4 outp ncg_n ncs_n vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5
 XM1 ncs_p vin_left tail vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; stand-in input device, just saturated at 0.3 mA
 XM2 ncs_n vin_right tail vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u   ; stand-in input device, just saturated at 0.3 mA
 Vtail tail vss 30m
-Xamp amp_vdda vss sense_p sense_n vpc drive_p drive_n ib gs_boost_p
+Xamp amp_vdda vss sense_p sense_n vpc drive_p drive_n ib vss amp_vdda gs_boost_p
 Iib ib vss 10u
 
 Ibranch_left vdda outn 300u

@@ -1,24 +1,31 @@
 * gs_bias: reference voltages and branch currents from ibias
-.subckt gs_bias vdda vss ibias vpc vpl vcmi ib_bn ib_bp ib_ra ib_rc
+.subckt gs_bias vdda vss ibias vpc vpl vcmi ib_bn ib_bp ib_ra ib_rc pd pd_n
+
+* reference switch
+* In power-down the reference branch opens and its diode is pulled to vss, so the ADC's source
+* saturates at its own rail and every sink below turns off.
+XMSREF ibias pd_n nref vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; about 10 mV at 10 uA at ss_cold
+XMCREF nref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, the idle diode carries nothing
 
 * NMOS reference and sinks, 10 uA each
-XMN0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for r_o, every sink below is one unit
-XMNBN ib_bn ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNBP ib_bp ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNRA ib_ra ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNRC ib_rc ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPL vpl ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPD pd ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN0 nref nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for r_o, every sink below is one unit
+XMNBN ib_bn nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNBP ib_bp nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNRA ib_ra nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNRC ib_rc nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNPL vpl nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNPD pmirror nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * PMOS mirror
-XMPD pd pd vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; unit
-XMPCM vcmi pd vdda vdda sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u   ; four units, 40 uA
+XMPD pmirror pmirror vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; unit
+XMPCM vcmi pmirror vdda vdda sg13_lv_pmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u   ; four units, 40 uA
+XMCPM pmirror pd_n vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, the idle diode carries nothing
 
 * vpc from an M1 finger held at the edge of saturation
 * The shifter diode runs at about seven times M1's density, so the follower puts vpc about one overdrive
 * above the tail replica, and the M1 finger under it (mirrored from M1D) sits just past V_DSsat.
-XMPCS vcs pd vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
-XMPCD vcg pd vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
+XMPCS vcs pmirror vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
+XMPCD vcg pmirror vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; 20 uA
 XMCS vcs vcs ptail vss sg13_lv_nmos w=0.8u l=0.3u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   ; shifter diode
 XM1D vcg vcg ptail vss sg13_lv_nmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; one M1 finger, near M1's density
 XMCF vdda vcs vpc vss sg13_lv_nmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; follower

@@ -1,5 +1,6 @@
 * gs_cm_servo: vbl from a replica finger of M7, trimmed by a servo on the sampled output common mode
 .subckt gs_cm_servo vdda vddd vss outp outn vcm pcg_p pcg_n vbl ic_quarter itrim ph1 ph1_n ph2 ph2_n
++ servo_hold servo_hold_n pd pd_n
 
 * I_C/4 reference
 XMNR ic_quarter ic_quarter vss vss sg13_lv_nmos w=8u l=1u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u   ; eight 1u/1u units, 4.7 uA each
@@ -52,7 +53,15 @@ XMRH r ph1 hr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2
 * servo amplifier bias, 2.3 uA in the reference branch
 XMNBIAS pbias ic_quarter vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPBIAS pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPT st pbias vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 0.6 uA, so a large error moves the reservoir by at most 25 mV a cycle
+XMPT tail_feed pbias vdda vdda sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 0.6 uA, so a large error moves the reservoir by at most 25 mV a cycle
+XMCB pbias pd_n vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, the idle diode carries nothing
+
+* hold
+* While servo_hold is high the tail current goes to vss instead of the pair, so the integrating
+* stage receives nothing and the reservoir keeps its charge. Zeroing the pair's inputs instead
+* would integrate the pair's own offset.
+XMHP tail_feed servo_hold_n st vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; st sits under 0.5 V, so a plain NMOS passes 0.6 uA with millivolts across it
+XMHV tail_feed servo_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, takes the 0.6 uA to vss
 
 * servo amplifier
 * A PMOS pair for inputs near vss with a mirror load, then a common-source stage with the
@@ -73,6 +82,12 @@ XMI reservoir g vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u p
 XMPI reservoir pbias vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1.15 uA, twice the pair's tail, so it never limits the slew
 XCRES reservoir pi cap_cmim w=31.6u l=31.6u   ; 1.5 pF, sets the integral gain a cycle
 XRPI pi g vss rhigh w=0.5u l=25.5u   ; 83 kOhm, a proportional step worth two cycles of integration
+
+* power-down
+* The integrator's state is the charge on XCRES, not the reservoir's level. With XMPI off, XMI would
+* drain the reservoir within a microsecond, so pd pulls g to vss, which turns XMI off and leaves the
+* charge on XCRES. g and the reservoir come back together when pd falls.
+XMCG g pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, g carries no current in power-down
 
 .ends gs_cm_servo
 

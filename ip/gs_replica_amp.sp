@@ -1,5 +1,5 @@
 * gs_replica_amp: holds the replica drain at vpc by driving the tail gates
-.subckt gs_replica_amp vdda vss rep vpc vtg ib ibc itrim ic_quarter
+.subckt gs_replica_amp vdda vss rep vpc vtg ib ibc itrim ic_quarter pd pd_n
 
 * reference and cascode bias, 10 uA each
 XMPA ib ib vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; unit of every mirror below
@@ -34,5 +34,11 @@ XMPY vtg x vdda vdda sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9
 * The replica is the inverting second stage, so the cap splits the vtg and rep poles; the resistor cancels the right-half-plane zero.
 XCC vtg z cap_cmim w=25u l=25u   ; about 0.95 pF, loop unity gain 80 to 115 MHz
 XRZ z rep vss rppd w=1u l=12u    ; about 4 kOhm, near 1/g_m of the replica
+
+* power-down
+* The mirror gates here are small, so they are simply clamped. vtg at vss turns off M9 and M9R.
+XMCIB ib pd_n vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, the idle diodes carry nothing
+XMCIBC ibc pd_n vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; as XMCIB
+XMCVTG vtg pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; empties the 1 pF on vtg within a few ns
 
 .ends gs_replica_amp

@@ -7,7 +7,7 @@
 // Reset and power-down both clear every flop at once and let go at the next clock, and
 // servo_hold then stays high for HoldConversions conversions while the CMFB settles.
 module gs_phases #(
-    parameter int HoldConversions = 16
+    parameter int HoldConversions = 8
 ) (
     input  logic clk,
     input  logic rst_n,
