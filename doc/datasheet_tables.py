@@ -34,7 +34,7 @@ PARAMETERS = (("gain_db", "DC gain", "dB"),
               ("ugf_model_mhz", "UGF with the stage load, model", "MHz"),
               ("settle_transistor_ns", "0.1 % settling, transistors", "ns"),
               ("settle_model_ns", "0.1 % settling, model", "ns"),
-                            ("thd_db", "THD, 1 Vpp out, 32 conversions, 7 cycles", "dB"),
+              ("thd_db", "THD, 1 Vpp out, 32 conversions, 7 cycles", "dB"),
               ("ipd_ua", "supply current in power-down", "uA"),
               ("tau_wake_us", "wake-up time constant", "us"),
               ("model_wake_us", "wake-up from power-down, model", "us"))

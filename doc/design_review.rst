@@ -189,3 +189,63 @@ Once the model, the logic and flow benches, the trim command, the noise estimate
      - tests of doc/datasheet_tables.py with two of five corners.
 
 Two faults were found in our own runs at the same time. The trim procedure's step of -0.38 mV was the design's, while the sign-off run put the simulated step at -0.43 to -0.47 mV, so the first guess missed the best code beyond about 2.7 mV of untrimmed offset; the default is now the simulated -0.45 mV (trim rows; tests/test_trim.py). The settle bench started its slow loops from nothing, so at ss_hot the output common mode was still 60 mV low when the clock was held in ph2 and drifted through the hold, and the transistors' settling there read 22.9 ns against the model's 18.8 ns; the settle bench now starts from the corner's static levels as the stage bench does (rows settling and model_settling).
+
+Review of the landing of the model, the logic and the datasheet, and of power-down
+-----------------------------------------------------------------------------------
+
+The landing that closed the corners, drew the core and brought the model, the logic and the datasheet was read as netlists, decks, the layout and waveforms, and its sign-off run was repeated in a fresh clone at 57f9fe5. The plan for power-down, the servo's hold and the summing switches was then given to a reviewer who had no part in it, and each fault below was shown by single-device or single-block ngspice runs on the kit's models. The noise finding of that review is handled on its own and is not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The crossings' record held three misses that CI never printed (second_operating_point 255.9 uV at ff, 1.08 V, 105 C with slow passives, startup_servo_ratio 1.442 and -0.120 at two other crossings), and the pending list held none of them.
+     - medium
+     - Each figure not met at a crossing stands on signoff/pending under a key of the project's own (crossings:CROSSING:ROW), with its figure and run, until make crossings shows it met.
+     - doc/crossings.md against signoff/pending, read at each run of make crossings.
+   * - V2
+     - 2 um summing switches broke the static operating point of ac, insert and model at ss_cold, cmrr at ss_hot sample 1 and trim_hold at ss_cold sample 2, because only the trim decks brought the circuit up by a supply ramp.
+     - high
+     - Every static deck, and the static start of the clocked benches, brings the fixture up by a .dc ramp of vdda and hands the last point over as nodesets before its .op (benches/fixtures/supply_ramp.sp). A ramp that stops short or a point that is not a DC solution fails the run.
+     - Every static run at every corner and sample in the sign-off run; second_operating_point at every corner and at the crossings.
+   * - V3
+     - Nothing showed where the 1.57 mW at tt goes beyond the core's tail.
+     - low
+     - The ac bench prints the vdda current of each block, and the datasheet gives power by block at tt.
+     - The ac bench's printed currents at tt, in the datasheet's power table.
+   * - V5
+     - Nothing stated what a user's references may be. The stage's static start found no operating point at ff_hot with vcm at 0.64 V.
+     - medium
+     - The static start ramps the supply as the static decks do, and make references runs the stage, settle and ac benches with the reference current at 8 and 12 uA and vcm at 0.56 and 0.64 V, at tt and ff_hot. The datasheet's operating conditions give the tolerances from that run.
+     - make references (outside CI), recorded in doc/references.md.
+   * - P1
+     - A plain NMOS summing switch at ss_cold, where vcmi is 0.49 V, is either too slow (4.9 kOhm at 4 um) or injects as much charge as the boosted 8 um switch (about 10 um).
+     - high
+     - The boosted switch stays, with a 2 um pass device, and every sampling switch is sized at ss_cold with that corner's vcmi.
+     - input_cm_excursion and the function rows at every corner.
+   * - P2
+     - The servo's reservoir leaks away in power-down (60 to 75 mV/us at ff_hot), so a wake-up after a 1 us power-down is better than one after a real burst gap.
+     - high
+     - The wake bench starts from the operating point solved with pd high, a power-down of any length, and the wake-up row allows 2 us at every corner.
+     - wake_up_time at every corner and with one mismatch sample at tt; make crossings at ff, 1.08 V, 105 C.
+   * - P3
+     - Clamping the bias gates to the rails left gs_boost_n's tail mirror 0.33 to 0.35 us from 90 % after pd fell, so the common mode settled near conversion 16, after a fixed 8-conversion servo hold.
+     - high
+     - Series switches cut the branch currents where a mirror gate is large, the slow mirrors get a start-up kick after pd falls, and the hold count is the one that the start-up and wake benches show the CMFB needs.
+     - wake_up_time and wake_servo_ratio at every corner; startup_servo_ratio.
+   * - P4
+     - An ideal reference current sunk to vss in power-down makes the power-down row read 10 uA, and reading only the IP's pin hides what the reference source spends.
+     - medium
+     - The reference branch opens in power-down, so the source saturates at its own rail. Every fixture models the source as a kit PMOS mirror from vdda, and the power-down current counts it.
+     - pd_current at tt, printed at every corner; the planted fault with the reference branch left closed.
+   * - P5
+     - A servo held by setting its plates to vcm still integrates its own pair's offset onto the reservoir, about 14 mV at 3 sigma in 8 held conversions at 105 C.
+     - medium
+     - The hold steers the servo pair's tail current to vss, so the integrator receives nothing and the reservoir keeps its charge.
+     - wake_up_time with one mismatch sample at tt; startup_servo_ratio.

@@ -32,7 +32,8 @@ mode moves.
            the edge of saturation on a tail replica
   gs_cm_servo: vbl from a replica finger of M7 fed from I_C and the trim reference, trimmed by a
            servo that samples the output common mode at the end of ph2
-  clk, rst_n -> gs_phases (SystemVerilog) -> gs_clock_drivers -> ph1, ph1e, ph2 and complements
+  clk, rst_n, pd -> gs_phases (SystemVerilog) -> gs_clock_drivers -> ph1, ph1e, ph2 and complements,
+           pd to every analog block and servo_hold to gs_cm_servo
 ```
 
 The core (gs_core) is drawn by layout/gs_core.py with the kit's PCells: the input pair, the tail
@@ -57,6 +58,7 @@ The top level is the subcircuit gonfalon_swing in ip/gonfalon_swing.sp.
 | clk | input | 256 MHz phase clock (16 x 16 MS/s) |
 | rst_n | input | reset of the phase generator, active low |
 | hold | input | stops the phase counter in its present state while high |
+| pd | input | power-down, active high at vddd levels; asserted at once, released at the next clock |
 | trim0 to trim5 | input | offset code, offset binary at vddd levels |
 | ph1, ph1e, ph2 and their complements (_n) | output | the stage switches' phases (sample, early sample, amplify) |
 
