@@ -212,7 +212,7 @@ The landing that closed the corners, drew the core and brought the model, the lo
    * - V2
      - 2 um summing switches broke the static operating point of ac, insert and model at ss_cold, cmrr at ss_hot sample 1 and trim_hold at ss_cold sample 2, because only the trim decks brought the circuit up by a supply ramp.
      - high
-     - Every static deck, and the static start of the clocked benches, brings the fixture up by a .dc ramp of vdda and hands the last point over as nodesets before its .op (benches/fixtures/supply_ramp.sp). A ramp that stops short or a point that is not a DC solution fails the run.
+     - Every static deck brings the fixture up by a .dc ramp of vdda and hands the last point over as nodesets before its .op (benches/fixtures/supply_ramp.sp). A ramp that stops short or a point that is not a DC solution fails the run. The static start of the clocked benches keeps its operating point from nothing, because d_cosim starts Icarus at every analysis and Icarus runs only once in a process, so no .dc can come before the transient (note "A supply ramp for the clocked benches' static start").
      - Every static run at every corner and sample in the sign-off run; second_operating_point at every corner and at the crossings.
    * - V3
      - Nothing showed where the 1.57 mW at tt goes beyond the core's tail.
@@ -222,7 +222,7 @@ The landing that closed the corners, drew the core and brought the model, the lo
    * - V5
      - Nothing stated what a user's references may be. The stage's static start found no operating point at ff_hot with vcm at 0.64 V.
      - medium
-     - The static start ramps the supply as the static decks do, and make references runs the stage, settle and ac benches with the reference current at 8 and 12 uA and vcm at 0.56 and 0.64 V, at tt and ff_hot. The datasheet's operating conditions give the tolerances from that run.
+     - make references runs the stage, settle and ac benches with the reference current at 8 and 12 uA and vcm at 0.56 and 0.64 V, at tt and ff_hot. The datasheet's operating conditions give the tolerances from that run.
      - make references (outside CI), recorded in doc/references.md.
    * - P1
      - A plain NMOS summing switch at ss_cold, where vcmi is 0.49 V, is either too slow (4.9 kOhm at 4 um) or injects as much charge as the boosted 8 um switch (about 10 um).
