@@ -30,6 +30,7 @@ when the circuit is loaded, so any .dc before the transient spends the one run t
 With gs_phases in d_cosim under Icarus, the transient must be the only analysis of a clocked deck,
 and a .dc ramp cannot come before it in the same ngspice process. The static start therefore keeps
 its operating point from nothing, with ngspice's own gmin and source stepping. It converged at all
-five corners in the stage runs listed in the report of this change. A ramp would need the logic in
-an engine that can start twice in a process, or the ramp in a separate ngspice process whose last
-point the deck then reads, and neither was tried here.
+five corners in the stage bench with the 2 um summing switches (signoff sim, stage bench, schematic
+with the extracted core), where dynamic gmin stepping alone found the point. A ramp would need the
+logic in an engine that can start twice in a process, or the ramp in a separate ngspice process
+whose last point the deck then reads, and neither was tried here.

@@ -72,3 +72,23 @@ converge for the smaller switch in the time left, so the summing switches are ba
 row input_cm_excursion stays open. This is the third recorded attempt on the row, after the servo
 changes and the summing-node dummy. A smaller summing switch is still the fix to build once the
 static solve is made robust (for example by a supply ramp of our own in every static deck).
+
+## The 2 um switches with the ramped static solve
+
+Once every static deck solved by a supply ramp of its own (note "One supply ramp for every static
+deck"), the 2 um summing switches came back, and the stage bench was run at all five corners with
+the power-down circuits in place (signoff sim, stage bench, schematic with the extracted core).
+The row is met at every corner.
+
+| corner | input_cm_excursion | stage error | output common mode |
+|---|---|---|---|
+| tt | 8.33 mV | 0.0026 % FS | 0.5995 V |
+| ss_cold | 8.04 mV | 0.0084 % FS | 0.5974 V |
+| ss_hot | 9.55 mV | 0.0130 % FS | 0.5956 V |
+| ff_cold | 11.31 mV | 0.0098 % FS | 0.6012 V |
+| ff_hot | 10.60 mV | 0.0219 % FS | 0.5984 V |
+
+The fast corners sit 1 to 2 mV higher than in the first runs with 2 um (9.43 and 9.61 mV), and
+ff_cold keeps only 1.2 mV of margin under the row's 12.5 mV. vcmi at the transient's operating
+point was 0.477 V at ss_cold, 0.425 V at tt and 0.354 V at ff_hot, so the switch bench's 0.49 V
+for ss_cold sizes the summing switches with a little margin.
