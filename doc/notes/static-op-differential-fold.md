@@ -14,22 +14,26 @@ input with unity gain, so a differential gain that passes through -1 somewhere o
 fold of the fixture's own loop. The amplifier is not biased there, so its gain at that point says
 nothing about the design.
 
-The fix weights the fixture's differential feedback by the fourth power of vdda over its full
+## A weak closure on the ramp
+
+We first weighted the fixture's differential feedback by the fourth power of vdda over its full
 value, with the inputs taken to vcmi for the rest, as the servo hold already was. At full supply
-the closure is exactly what it was, so only the path of the ramp changes. In a copy of the failing
-deck with that weighting, ss_cold sample 8 converged with cmrr 68.07 dB at 1 MHz and 67.13 dB at DC.
-Every static deck was then run again with the weighted closure (signoff sim, schematic with the
-extracted core), and every run converged:
+the closure is exactly what it was, so only the path of the ramp changes. ss_cold sample 8 then
+converged with cmrr 68.07 dB at 1 MHz and 67.13 dB at DC, and ac, insert, swing, noise and cmrr
+converged at every corner and sample, with the same figures as before where both converged. But
+trim_hold at ss_cold lost two runs that had converged with the plain closure: sample 4 at code 34
+stopped its ramp at 0.740 V, and sample 5 at code 35 finished its ramp but not the operating point
+after it (signoff sim, trim_hold bench at the five corners). Both decks converged again with the
+plain closure, to offsets of 0.192 and -0.102 mV.
 
-| bench | corners and samples | converged | figures |
-|---|---|---|---|
-| ac | 5 corners | 5 of 5 | second_operating_point 0.057 to 0.090 uV, the same as before the change |
-| ac | the three crossings of make crossings | 3 of 3 | second_operating_point 0.068 uV or less, 1.7e-5 uV at ff, 1.08 V, 105 C with slow passives |
-| insert | 5 corners | 5 of 5 | +4.9995 to +4.9999 mV and -4.9998 to -4.9995 mV |
-| swing, noise | 5 corners | 10 of 10 | swing 1.140 Vpp or more |
-| cmrr | 5 corners x 8 | 40 of 40 | cmrr 62.17 dB or more (ss_hot sample 5), ss_cold sample 8 at 68.07 dB |
-| trim | tt x 8 | 8 of 8 | offset_trimmed -0.232 to +0.214 mV |
-| model extraction | 5 corners | 5 of 5 | the extraction deck only, the rest of the model bench was stopped |
+## Weak closure as a second try
 
-The loops bench has its own fixture, which this does not change. It converged at all five corners
-before the change.
+Each closure thus leaves some ss_cold samples without a ramp that the other one solves. The fixture
+now keeps the plain closure, and the shared ramp script tries once more with the weak closure
+(parameter closure_weak) when the first ramp stops short, and prints a note line when it does. A
+run whose first ramp converges is unchanged.
+
+With that, cmrr at ss_cold sample 8 prints cmrr 68.07 dB and cmrr_dc 67.13 dB from its second
+ramp. signoff still counts the run as failed, because the first ramp's failed point leaves ngspice
+"Error:" lines in the log, so the row stays on the pending list with this run named. A closure that
+brings every sample up on its first ramp is still to be found.
