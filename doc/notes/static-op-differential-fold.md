@@ -34,6 +34,14 @@ now keeps the plain closure, and the shared ramp script tries once more with the
 run whose first ramp converges is unchanged.
 
 With that, cmrr at ss_cold sample 8 prints cmrr 68.07 dB and cmrr_dc 67.13 dB from its second
-ramp. signoff still counts the run as failed, because the first ramp's failed point leaves ngspice
-"Error:" lines in the log, so the row stays on the pending list with this run named. A closure that
-brings every sample up on its first ramp is still to be found.
+ramp (signoff sim, cmrr bench at ss_cold with 8 samples). trim_hold at ss_cold met the same fold
+at 0.535 V on samples 1 and 8, in the hold condition at codes 38 and 41, and their second ramps
+gave held offsets of 0.474 and 0.487 mV (signoff sim, trim_hold bench at the five corners). The
+other six ss_cold samples and all eight at ss_hot converged on their first ramp, with held offsets
+from -0.387 to +0.821 mV.
+
+signoff and the trim bench still count those three runs as failed, because the first ramp's failed
+point leaves ngspice "Error:" lines from its transient fallback in the log. The rows stay on the
+pending list with these runs named. What is left to try is a first ramp that does not fold, for
+example a closure weighted by a lower power of the supply, or a ramp without the transient fallback
+so that a fold ends the first try with warnings only.
