@@ -37,8 +37,10 @@ With that, cmrr at ss_cold sample 8 prints cmrr 68.07 dB and cmrr_dc 67.13 dB fr
 ramp (signoff sim, cmrr bench at ss_cold with 8 samples). trim_hold at ss_cold met the same fold
 at 0.535 V on samples 1 and 8, in the hold condition at codes 38 and 41, and their second ramps
 gave held offsets of 0.474 and 0.487 mV (signoff sim, trim_hold bench at the five corners). The
-other six ss_cold samples and all eight at ss_hot converged on their first ramp, with held offsets
-from -0.387 to +0.821 mV.
+other six ss_cold samples and every sample at tt, ss_hot, ff_cold and ff_hot converged on their
+first ramp (signoff sim, trim_hold bench, ff_cold in a run of its own). With the fallback the
+model's extraction deck converged at all five corners and trim at tt in all eight samples, both on
+the first ramp.
 
 signoff and the trim bench still count those three runs as failed, because the first ramp's failed
 point leaves ngspice "Error:" lines from its transient fallback in the log. The rows stay on the
