@@ -1,20 +1,26 @@
 * gs_bias: reference voltages and branch currents from ibias
 .subckt gs_bias vdda vss ibias vpc vpl vcmi ib_bn ib_bp ib_ra ib_rc pd pd_n
 
-* reference switch
-* In power-down the reference branch opens and its diode is pulled to vss, so the ADC's source
-* saturates at its own rail and every sink below turns off.
-XMSREF ibias pd_n nref vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; about 10 mV at 10 uA at ss_cold
-XMCREF nref pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; minimum, the idle diode carries nothing
+* reference switches
+* In power-down the diode's source opens, so the ADC's source saturates at its own rail and takes
+* ibias with it. Each unit sink has the same switch in its source, so every unit sees the diode's drop
+* and carries nothing while its gate sits high.
+XMSREF sref pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; about 2 mV at 10 uA with the full pd_n on its gate
+XMSBN sbn pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; as XMSREF
+XMSBP sbp pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; as XMSREF
+XMSRA sra pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; as XMSREF
+XMSRC src pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; as XMSREF
+XMSPL spl pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; as XMSREF
+XMSPD spd pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   ; as XMSREF
 
 * NMOS reference and sinks, 10 uA each
-XMN0 nref nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for r_o, every sink below is one unit
-XMNBN ib_bn nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNBP ib_bp nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNRA ib_ra nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNRC ib_rc nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPL vpl nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPD pmirror nref vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN0 ibias ibias sref vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; long for r_o, every sink below is one unit
+XMNBN ib_bn ibias sbn vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNBP ib_bp ibias sbp vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNRA ib_ra ibias sra vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNRC ib_rc ibias src vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNPL vpl ibias spl vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNPD pmirror ibias spd vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * PMOS mirror
 XMPD pmirror pmirror vdda vdda sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; unit
