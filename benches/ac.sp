@@ -83,34 +83,36 @@ echo "supply_ua = $&supply_ua"
 * vdda current by block
 * Every device of a block with a terminal other than its bulk on vdda, each read as its ids,
 * which the kit's model gives as positive for both types when on. XRPL in gs_bias is read as
-* XMNPL, the only path from vpl to vss. The reference's output device belongs to the fixture, and
-* the extracted core's devices have no known names, so the core is what is left. M7 and M8 are
-* the core's only devices on vdda, so it must match the tail current plus what the trim DAC's
-* sinks draw from ncs_p and ncs_n.
+* XMNPL, the only path from vpl to vss. Where a power-down switch feeds a group of PMOS sources
+* (xms_p in both boost amplifiers), the switch is read for the group. The power-down clamps and
+* kicks are off here, and are read so that a leaky one shows. The reference's output device
+* belongs to the fixture, and the extracted core's devices have no known names, so the core is
+* what is left. M7 and M8 are the core's only devices on vdda, so it must match the tail current
+* plus what the trim DAC's sinks draw from ncs_p and ncs_n.
 let supply_bias_ua = 0
-foreach device xmpd xmpcm xmpcs xmpcd
+foreach device xmpd xmpcm xmpcs xmpcd xmcpm
   let supply_bias_ua = supply_bias_ua + 1e6*@n.xdut.xbias.{$device}.nsg13_lv_pmos[ids]
 end
 foreach device xmcf xmnpl
   let supply_bias_ua = supply_bias_ua + 1e6*@n.xdut.xbias.{$device}.nsg13_lv_nmos[ids]
 end
 let supply_boost_n_ua = 0
-foreach device xmp_ib xmp_bn xmp_bc xmp_bp xmp_fp xmp_fn
+foreach device xms_p xmp_bp xmc_p xmc_n
   let supply_boost_n_ua = supply_boost_n_ua + 1e6*@n.xdut.xboostn.{$device}.nsg13_lv_pmos[ids]
 end
-foreach device xmn_ref
+foreach device xmn_ref xmk_bn
   let supply_boost_n_ua = supply_boost_n_ua + 1e6*@n.xdut.xboostn.{$device}.nsg13_lv_nmos[ids]
 end
 let supply_boost_p_ua = 0
-foreach device xmp_ib xmp_bn xmp_bc xmp_bl xmp_tail xmp_lp xmp_ln
+foreach device xmp_ib xmp_bn xmp_bc xmp_tail xms_p xmc_ib
   let supply_boost_p_ua = supply_boost_p_ua + 1e6*@n.xdut.xboostp.{$device}.nsg13_lv_pmos[ids]
 end
 let supply_servo_ua = 0
-foreach device xm7b xmpbias xmpt xmpi
+foreach device xm7b xmpbias xmpt xmpi xmcb
   let supply_servo_ua = supply_servo_ua + 1e6*@n.xdut.xservo.{$device}.nsg13_lv_pmos[ids]
 end
 let supply_replica_ua = 0
-foreach device xmpa xmpk xmpo xmpq xmpt xmtail xmpx xmpy
+foreach device xmpa xmpk xmpo xmpq xmpt xmtail xmpx xmpy xmcib xmcibc
   let supply_replica_ua = supply_replica_ua + 1e6*@n.xdut.xreplica.{$device}.nsg13_lv_pmos[ids]
 end
 let supply_reference_ua = 1e6*@n.xreference.xmout.nsg13_lv_pmos[ids]
