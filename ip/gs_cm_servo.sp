@@ -69,10 +69,9 @@ XMHV tail_feed servo_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0
 * second stage holds g at the mirror diode's V_GS, so both mirror devices see one V_DS wherever
 * the reservoir sits. Driven directly, the reservoir's swing from 0.3 to 0.85 V moved the mirror
 * currents by up to 15 % and the servo's offset by up to 16 mV.
-* The resistor in series with the reservoir adds a proportional step to the integral, so the
-* integral gain can be twice that of a bare integrator, which rang at 1.5 pF. With the step worth
-* two cycles the approach after the servo's hold still swung past its final value at both ff
-* corners, so it is worth four. The pair runs in weak inversion on a small tail, so it saturates beyond
+* The resistor in series with the reservoir adds a proportional step to the integral. Its zero
+* sits near the CMFB refresh pole, so the integral gain can be twice that of a bare integrator,
+* which rang at 1.5 pF. The pair runs in weak inversion on a small tail, so it saturates beyond
 * about 50 mV of error. After a reset, while the CMFB still brings the outputs up, the reservoir
 * then moves at a quarter of the rate that a 2.3 uA pair allowed.
 XMPH g h st vdda sg13_lv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u   ; weak inversion, the g_m of a strong-inversion pair at four times the current
@@ -82,7 +81,7 @@ XMOH g dr vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68
 XMI reservoir g vss vss sg13_lv_nmos w=8u l=2u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; four times XMDR at four times its current
 XMPI reservoir pbias vdda vdda sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1.15 uA, twice the pair's tail, so it never limits the slew
 XCRES reservoir pi cap_cmim w=31.6u l=31.6u   ; 1.5 pF, sets the integral gain a cycle
-XRPI pi g vss rhigh w=0.5u l=51u   ; 166 kOhm, a proportional step worth four cycles of integration
+XRPI pi g vss rhigh w=0.5u l=25.5u   ; 83 kOhm, a proportional step worth two cycles of integration
 
 * power-down
 * The integrator's state is the charge on XCRES, not the reservoir's level. With XMPI off, XMI would

@@ -7,7 +7,10 @@
 // Reset and power-down both clear every flop at once and let go at the next clock, and
 // servo_hold then stays high for HoldConversions conversions while the CMFB settles.
 module gs_phases #(
-    parameter int HoldConversions = 8
+    // With the servo held, the CMFB alone still moved the output common mode by more than 2 mV a
+    // conversion for the first 13 conversions after an unbounded power-down at ff_hot, 10 at
+    // ss_cold, and 5 after reset at the ff corners, so the servo waits out the longest.
+    parameter int HoldConversions = 13
 ) (
     input  logic clk,
     input  logic rst_n,
