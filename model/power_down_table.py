@@ -15,8 +15,9 @@ from doc.datasheet_tables import TableError, read_log_figures
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLUMNS = "corner,tau_wake_us,ipd_ua"
 
-# model bench at tt with tau_wake 0.3 us: model_wake_us 0.187
-WAKE_PER_TAU = 0.187 / 0.3
+# The model's wake-up is not quite proportional to tau_wake (0.187 us at 0.3 us, 1.187 us at
+# 2.201 us, model bench at tt), so the ratio is taken near the fitted values.
+WAKE_PER_TAU = 1.187 / 2.201
 
 
 def find_log(folders, bench, corner, log):

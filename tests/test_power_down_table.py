@@ -28,7 +28,7 @@ def test_tau_wake_is_the_wake_up_over_the_model_ratio(tmp_path):
         found = power_down_parameters(out, corner)
         assert found["tau_wake"] == pytest.approx(WAKE_US[corner] / WAKE_PER_TAU * 1e-6, rel=1e-3)
         assert found["ipd"] == pytest.approx(VDDA_UA[corner] * 1e-6, rel=1e-3)
-    assert power_down_parameters(out, "tt")["tau_wake"] == pytest.approx(1.6e-6, rel=0.01)
+    assert power_down_parameters(out, "tt")["tau_wake"] == pytest.approx(1.85e-6, rel=0.01)
 
 
 def test_missing_run_fails(tmp_path):
