@@ -1,0 +1,12 @@
+# Fit of the model's tau_wake
+
+model/power_down_table.py divides each corner's transistor wake-up by the model's wake-up per unit
+of tau_wake. We first took that ratio from the model bench at tt with tau_wake at 0.3 us (0.187 us,
+so 0.623), which set tau_wake at tt to 2.201 us for the transistors' 1.372 us. The model bench at tt
+(`signoff sim signoff/gonfalon_swing.toml model --corner tt`, extracted core) then woke in
+1.187 us, 13.5 % early, because the model's wake-up is decided at a conversion boundary and is not
+quite proportional to tau_wake (0.54 tau_wake here against 0.62 at 0.3 us). The ratio is now taken
+at that run, 1.187 / 2.201, close to the fitted values of every corner.
+
+The model's wake record runs 1.5 tau_wake plus 0.3 us, so the larger tau_wake lengthens it. At tt
+the model's wake run took 146 s of CPU within 540 s for the whole model bench.
