@@ -6,7 +6,9 @@ so 0.623), which set tau_wake at tt to 2.201 us for the transistors' 1.372 us. T
 (`signoff sim signoff/gonfalon_swing.toml model --corner tt`, extracted core) then woke in
 1.187 us, 13.5 % early, because the model's wake-up is decided at a conversion boundary and is not
 quite proportional to tau_wake (0.54 tau_wake here against 0.62 at 0.3 us). The ratio is now taken
-at that run, 1.187 / 2.201, close to the fitted values of every corner.
+at that run, 1.187 / 2.201, close to the fitted values of every corner. With it tau_wake at tt is
+2.544 us, and the model bench at tt wakes in 1.375 us against the transistors' 1.372 us.
 
 The model's wake record runs 1.5 tau_wake plus 0.3 us, so the larger tau_wake lengthens it. At tt
-the model's wake run took 146 s of CPU within 540 s for the whole model bench.
+the model's wake run took 207 s of CPU, and the largest tau_wake (3.6 us at ss_hot) gives a record
+of 5.7 us there.
