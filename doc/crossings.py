@@ -23,8 +23,9 @@ CROSSINGS = {
 }
 
 # shortest bench of each block: the static benches hold the core, boost amplifiers, replica loop,
-# bias and servo state; settle runs the switches, drivers, phases and CMFB; startup the self-biased blocks
-BENCHES = ["ac", "swing", "loops", "settle", "startup"]
+# bias and servo state; settle runs the switches, drivers, phases and CMFB; startup the self-biased
+# blocks; wake the power-down switches and the start-up kicks
+BENCHES = ["ac", "swing", "loops", "settle", "startup", "wake"]
 
 
 def corner_table(name, process, vdd, temp, passives):
