@@ -38,6 +38,8 @@ PARAMETERS = (("gain_db", "DC gain", "dB"),
               ("ipd_ua", "supply current in power-down", "uA"),
               ("tau_wake_us", "wake-up time constant", "us"),
               ("model_wake_us", "wake-up from power-down, model", "us"))
+# figures that a bench prints at some corners only, with those corners
+PARTIAL = {"model_wake_us": ("tt",)}
 POWER = (("supply_core_ua", "gs_core, the tail and the replica pair", "uA"),
          ("supply_boost_n_ua", "gs_boost_n", "uA"),
          ("supply_boost_p_ua", "gs_boost_p", "uA"),
@@ -169,10 +171,12 @@ def bench_log_table(folder, bench, log, heading, entries, corners):
     figures = {corner: read_log_figures(base / corner / log) for corner in found}
     lines = [f"| {heading} | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for name, words, unit in entries:
-        missing = [corner for corner in found if name not in figures[corner]]
+        printed_at = PARTIAL.get(name, corners)
+        missing = [corner for corner in found if corner in printed_at and name not in figures[corner]]
         if missing:
             raise TableError(f"the {bench} run at {missing[0]} printed no {name}")
-        cells = [number(figures[corner][name]) if corner in figures else "no run" for corner in corners]
+        cells = [number(figures[corner][name]) if corner in figures and name in figures[corner]
+                 else "no run" if corner not in figures else "not run" for corner in corners]
         lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
     return lines
 

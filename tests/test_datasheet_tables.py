@@ -161,6 +161,18 @@ def test_model_parameters_in_the_sheet(sheet):
     assert "| DC gain | dB | 2.5 |" in text
 
 
+def test_model_wake_up_at_tt_alone(tmp_path):
+    model_log(tmp_path, "tt")
+    model_log(tmp_path, "ss_hot", skip=("model_wake_us",))
+    lines = parameter_table(tmp_path, ["tt", "ss_hot"])
+    wake = [line for line in lines if line.startswith("| wake-up from power-down, model |")]
+    index = [name for name, _, _ in PARAMETERS].index("model_wake_us")
+    assert wake == [f"| wake-up from power-down, model | us | {index + 2.5:g} | not run |"]
+    model_log(tmp_path / "short", "tt", skip=("model_wake_us",))
+    with pytest.raises(TableError, match="printed no model_wake_us"):
+        parameter_table(tmp_path / "short", ["tt"])
+
+
 def test_model_parameters_missing_or_garbled(tmp_path):
     with pytest.raises(TableError, match="no run of the model bench"):
         parameter_table(tmp_path / "none", ["tt"])

@@ -46,3 +46,11 @@ Five more held conversions delay the servo by 0.31 us. At ss_hot the servo then 
 error of 139 mV at start-up and 148 mV on waking, its slowest case. The start-up bench's 2.8 us
 record ended there with the common mode at 0.583 V and rising (startup_us undecided), so the record
 now runs to 3.4 us. The wake-up at ss_hot is 1.935 us against 2 us, with servo ratio 0.739.
+
+A slower servo was tried as well, to make the approach first order at the ff corners: XCRES at
+3 pF and XRPI at half its value, so the zero stays where it was and the loop gain halves. The
+wake bench at ss_hot then ended its 2.35 us record with the common mode still at 0.550 V, so the
+wake-up was undecided and far over 2 us (signoff sim, wake bench at ss_hot, extracted core, in a
+copy of the tree with hold 13). The wake-up at ss_hot needs the servo's present speed, and the
+ff corners need less loop gain, so the fix has to flatten the servo's loop gain over the corners
+rather than scale it.
