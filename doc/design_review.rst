@@ -233,19 +233,19 @@ The landing that closed the corners, drew the core and brought the model, the lo
      - The servo's reservoir leaks away in power-down (60 to 75 mV/us at ff_hot), so a wake-up after a 1 us power-down is better than one after a real burst gap.
      - high
      - The wake bench starts from the operating point solved with pd high, a power-down of any length, and the wake-up row allows 2 us at every corner.
-     - wake_up_time at every corner and with one mismatch sample at tt; make crossings at ff, 1.08 V, 105 C.
+     - wake_up_time at every corner, wake_up_time_mismatch with two seeds at tt (the fewest that a sampled row takes), and the wake bench in make crossings.
    * - P3
      - Clamping the bias gates to the rails left gs_boost_n's tail mirror 0.33 to 0.35 us from 90 % after pd fell, so the common mode settled near conversion 16, after a fixed 8-conversion servo hold.
      - high
-     - Series switches cut the branch currents where a mirror gate is large, the slow mirrors get a start-up kick after pd falls, and the hold count is the one that the start-up and wake benches show the CMFB needs.
-     - wake_up_time and wake_servo_ratio at every corner; startup_servo_ratio.
+     - Series switches cut the branch currents where a mirror gate is large, and the slow mirrors get a start-up kick after pd falls. The hold count is 8. The wake bench showed the CMFB moving for 13 conversions after an unbounded power-down at ff_hot, but a hold of 13 left the stage bench's output common mode at 0.584 V at ss_hot, and the servo's ratio missed at the ff corners with either count.
+     - wake_up_time at every corner; wake_servo_ratio and startup_servo_ratio, both open at ff_cold and ff_hot on the pending list.
    * - P4
      - An ideal reference current sunk to vss in power-down makes the power-down row read 10 uA, and reading only the IP's pin hides what the reference source spends.
      - medium
      - The reference branch opens in power-down, so the source saturates at its own rail. Every fixture models the source as a kit PMOS mirror from vdda, and the power-down current counts it.
-     - pd_current at tt, printed at every corner; the planted fault with the reference branch left closed.
+     - pd_current at tt and pd_current_all at every corner; the planted fault with the reference switch's gate on vdda.
    * - P5
      - A servo held by setting its plates to vcm still integrates its own pair's offset onto the reservoir, about 14 mV at 3 sigma in 8 held conversions at 105 C.
      - medium
      - The hold steers the servo pair's tail current to vss, so the integrator receives nothing and the reservoir keeps its charge.
-     - wake_up_time with one mismatch sample at tt; startup_servo_ratio.
+     - wake_up_time_mismatch at tt; the logic bench's hold cases.

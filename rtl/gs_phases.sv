@@ -7,10 +7,11 @@
 // Reset and power-down both clear every flop at once and let go at the next clock, and
 // servo_hold then stays high for HoldConversions conversions while the CMFB settles.
 module gs_phases #(
-    // With the servo held, the CMFB alone still moved the output common mode by more than 2 mV a
-    // conversion for the first 13 conversions after an unbounded power-down at ff_hot, 10 at
-    // ss_cold, and 5 after reset at the ff corners, so the servo waits out the longest.
-    parameter int HoldConversions = 13
+    // After an unbounded power-down the CMFB alone still moved the output common mode by more than
+    // 2 mV a conversion for 13 conversions at ff_hot, but after reset it settled within 5. A hold
+    // of 13 left the servo too little of the stage's record after reset, where the output common
+    // mode ended at 0.584 V at ss_hot, so one count serving both releases is 8.
+    parameter int HoldConversions = 8
 ) (
     input  logic clk,
     input  logic rst_n,

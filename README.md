@@ -68,6 +68,14 @@ output common mode and the tail then settle within the start-up row's 5 us, coun
 of the supply ramp. The start-up bench ramps vdda, vddd and vcm together over 1 us and releases
 rst_n at the end of the ramp.
 
+Between bursts of conversions the ADC can raise pd. Every phase goes low at once, every branch
+current stops, the reference branch opens so that the ADC's reference source saturates at its own
+rail, and the IP and that source draw at most 1 uA at tt with the clock stopped. After pd falls the
+stage is within 0.1 % FS and 10 mV of 0.6 V within 2 us at every corner, from a power-down of any
+length. The servo on the output common mode is held for the first 13 conversions after rst_n or pd
+is released, while the CMFB brings the outputs to vcm. The datasheet's section Power-down gives
+the figures by corner.
+
 ## Results
 
 The table below is generated from spec/values.csv of the sign-off run `signoff run
@@ -230,13 +238,15 @@ The model takes pd from the clock drivers. An internal activity node follows pd 
 lag, falling within a few nanoseconds and recovering with the time constant tau_wake once pd
 falls. Every drive of the outputs and bias ports scales with the activity, so in power-down the
 outputs, vcmi and ibias are released to weak pulls to vss and the supply current falls to ipd.
-Neither parameter is extracted. Both are fitted to the transistors' wake bench at each corner and
-kept in model/power_down_by_corner.csv, which the model bench reads at its corner and fails
-without. The bench then runs the stage with the model from an operating point solved with pd
-high, releases pd at 20 ns, and prints the model's wake-up time (model_wake_us, measured as in the
-wake bench) and its supply current over the last 10 ns of power-down (model_pd_supply_ua). With
-tau_wake at 0.3 us the model wakes in 0.187 us at tt, three conversions after pd falls, so the
-wake-up moves in whole conversions of 62.5 ns.
+Neither parameter is extracted. Both are fitted to the transistors' wake and pd_current benches at
+each corner by model/power_down_table.py and kept in model/power_down_by_corner.csv, which the
+model bench reads at its corner and fails without. At tt the bench then runs the stage with the
+model from an operating point solved with pd high, releases pd at 20 ns, and prints the model's
+wake-up time (model_wake_us, measured as in the wake bench) and its supply current over the last
+10 ns of power-down (model_pd_supply_ua). The other corners print only their tau_wake and ipd,
+because the model's wake record grows with tau_wake to 5.7 us at ss_hot and would cost the
+sign-off run several CPU minutes a corner. The model's wake-up moves in whole conversions of
+62.5 ns.
 
 ## Setting up
 

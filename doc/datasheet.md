@@ -79,6 +79,13 @@ The top level is the subcircuit gonfalon_swing.
 | clock | 256 MHz, so 16 MS/s and an amplify phase of 27.3 ns |
 | load per side | 1 pF, plus Cs 1 pF and Cf 0.5 pF of the gain-of-2 stage |
 | input common mode | vcmi, within 12.5 mV in the amplify phase |
+| summing-node switches | gs_bootstrap_switch with a 2 um pass device, about 1.6 fC each as it opens |
+
+The input common-mode range assumes the stage's summing-node switches of the table, which put
+about 1.6 fC each on the summing nodes as they open (1.63 fC at 0.49 V and 1.52 fC at 0.35 V with
+the ss_cold models, switch bench). The summing nodes' common mode then moves in the amplify phase
+by the figures of row input_cm_excursion in the results below, which must stay inside the 12.5 mV
+over which the tail current is held. Larger switches inject more and can take it past that range.
 
 The ADC must hold rst_n low until both supplies are up. The clock may run during the ramp. The
 phase generator starts at the first clock after rst_n rises, and the output common mode and the

@@ -54,3 +54,15 @@ wake-up was undecided and far over 2 us (signoff sim, wake bench at ss_hot, extr
 copy of the tree with hold 13). The wake-up at ss_hot needs the servo's present speed, and the
 ff corners need less loop gain, so the fix has to flatten the servo's loop gain over the corners
 rather than scale it.
+
+## Back to 8 for the stage after reset
+
+The hold follows every release of rst_n, and the clocked fixture releases rst_n at 10 ns, so the
+stage and settle benches run with the servo held from the start of their records. With 13
+conversions the hold ended at 0.82 us of the stage bench's 0.95 us record, and output_cm missed at
+ss_hot with 0.584 V (signoff sim, stage bench at ss_hot, extracted core), where a hold of 8 had
+given 0.5956 V. The servo ratio misses at the ff corners with either count, so 13 bought no row,
+and HoldConversions is 8 again. The servo then starts while the CMFB still moves the common mode
+after an unbounded power-down at tt, ss_cold and ff_hot. Separate counts after reset (the CMFB
+settles within 5 conversions) and after pd (13) would serve both, and need a flop that remembers
+which of the two cleared the phase generator.
