@@ -42,8 +42,16 @@ first ramp (signoff sim, trim_hold bench, ff_cold in a run of its own). With the
 model's extraction deck converged at all five corners and trim at tt in all eight samples, both on
 the first ramp.
 
-signoff and the trim bench still count those three runs as failed, because the first ramp's failed
-point leaves ngspice "Error:" lines from its transient fallback in the log. The rows stay on the
-pending list with these runs named. What is left to try is a first ramp that does not fold, for
-example a closure weighted by a lower power of the supply, or a ramp without the transient fallback
-so that a fold ends the first try with warnings only.
+signoff and the trim bench still counted those three runs as failed, because the first ramp's failed
+point left ngspice "Error:" lines from its transient fallback in the log.
+
+## A closure weak only below 0.7 V
+
+Both failures sit on either side of the point where the amplifier biases up. The plain closure
+folds near 0.53 V, where nothing is biased yet, and the closure weighted by vdda over its full
+value is too weak near 0.74 V, where the amplifier already gains (its weight was 0.15 there). The
+fixture now weights its differential feedback by min(1, (vdda/0.7 V)^4), on its one and only ramp.
+That is 0.33 at 0.53 V and exactly 1 from 0.7 V up, so the closure at full supply is the one it
+always was, and the shared ramp script no longer has a second try. The loops fixture takes the
+same weight.
+
