@@ -55,3 +55,19 @@ That is 0.33 at 0.53 V and exactly 1 from 0.7 V up, so the closure at full suppl
 always was, and the shared ramp script no longer has a second try. The loops fixture takes the
 same weight.
 
+By the time this closure was tried, the bias generator had changed, and the plain closure no longer
+folded on the cases above. cmrr at ss_cold converged on all eight samples on its first ramp with
+either closure, and the figures agree to 1e-4 dB (cmrr 62.14 to 86.99 dB, cmrr_dc 62.34 to
+85.42 dB, signoff sim, cmrr bench at ss_cold with 8 samples). trim_hold at ss_cold gave the same
+held offsets, codes and spans to the last printed digit with both (offset_held -0.357 to 0.652 mV,
+spans 13.18 to 14.18 mV and -14.16 to -13.19 mV, signoff sim, trim_hold bench at ss_cold). The
+weak closure below 0.7 V stays, since it leaves the full supply alone and keeps the ramp away from
+the fold that a later change of the bias could bring back.
+
+With the new weight every static run converged on its one ramp, with no ngspice error in any log.
+cmrr converged on all 40 samples (cmrr 61.73 dB at ss_hot sample 4 the lowest), and trim_hold on
+all 40 (offset_held -0.596 to 0.681 mV, trim_range_low 13.18 mV and trim_range_high -13.19 mV the
+narrowest, both at ss_cold and ss_hot sample 2) (signoff sim, cmrr and trim_hold benches at the
+five corners, schematic with the extracted core). ac, insert, swing, loops and noise converged at
+all five corners and met their rows (signoff sim, those five benches at the five corners). cmrr_dc
+is still missed as before, at 62.27 dB at ff_hot sample 1 against its stretch goal of 70 dB.
