@@ -42,8 +42,32 @@ first ramp (signoff sim, trim_hold bench, ff_cold in a run of its own). With the
 model's extraction deck converged at all five corners and trim at tt in all eight samples, both on
 the first ramp.
 
-signoff and the trim bench still count those three runs as failed, because the first ramp's failed
-point leaves ngspice "Error:" lines from its transient fallback in the log. The rows stay on the
-pending list with these runs named. What is left to try is a first ramp that does not fold, for
-example a closure weighted by a lower power of the supply, or a ramp without the transient fallback
-so that a fold ends the first try with warnings only.
+signoff and the trim bench still counted those three runs as failed, because the first ramp's failed
+point left ngspice "Error:" lines from its transient fallback in the log.
+
+## A closure weak only below 0.7 V
+
+Both failures sit on either side of the point where the amplifier biases up. The plain closure
+folds near 0.53 V, where nothing is biased yet, and the closure weighted by vdda over its full
+value is too weak near 0.74 V, where the amplifier already gains (its weight was 0.15 there). The
+fixture now weights its differential feedback by min(1, (vdda/0.7 V)^4), on its one and only ramp.
+That is 0.33 at 0.53 V and exactly 1 from 0.7 V up, so the closure at full supply is the one it
+always was, and the shared ramp script no longer has a second try. The loops fixture takes the
+same weight.
+
+By the time this closure was tried, the bias generator had changed, and the plain closure no longer
+folded on the cases above. cmrr at ss_cold converged on all eight samples on its first ramp with
+either closure, and the figures agree to 1e-4 dB (cmrr 62.14 to 86.99 dB, cmrr_dc 62.34 to
+85.42 dB, signoff sim, cmrr bench at ss_cold with 8 samples). trim_hold at ss_cold gave the same
+held offsets, codes and spans to the last printed digit with both (offset_held -0.357 to 0.652 mV,
+spans 13.18 to 14.18 mV and -14.16 to -13.19 mV, signoff sim, trim_hold bench at ss_cold). The
+weak closure below 0.7 V stays, since it leaves the full supply alone and keeps the ramp away from
+the fold that a later change of the bias could bring back.
+
+With the new weight every static run converged on its one ramp, with no ngspice error in any log.
+cmrr converged on all 40 samples (cmrr 61.73 dB at ss_hot sample 4 the lowest), and trim_hold on
+all 40 (offset_held -0.596 to 0.681 mV, trim_range_low 13.18 mV and trim_range_high -13.19 mV the
+narrowest, both at ss_cold and ss_hot sample 2) (signoff sim, cmrr and trim_hold benches at the
+five corners, schematic with the extracted core). ac, insert, swing, loops and noise converged at
+all five corners and met their rows (signoff sim, those five benches at the five corners). cmrr_dc
+is still missed as before, at 62.27 dB at ff_hot sample 1 against its stretch goal of 70 dB.
