@@ -70,7 +70,7 @@ cmrr converged on all 40 samples (cmrr 61.73 dB at ss_hot sample 4 the lowest), 
 narrowest, both at ss_cold and ss_hot sample 2) (signoff sim, cmrr and trim_hold benches at the five
 corners, schematic with the extracted core). ac, insert, swing, loops and noise converged at all
 five corners and met their rows (signoff sim, those five benches at the five corners). cmrr_dc is
-still missed as before, at 62.27 dB at ff_hot sample 1 against its stretch goal of 70 dB. trim at tt
-converged on its eight samples (offset_trimmed -0.068 to 0.210 mV, signoff sim, trim bench at tt),
+still missed as before, at 62.27 dB at ff_hot sample 1 against its stretch goal of 70 dB. The trim
+bench at tt converged on its eight samples (offset_trimmed -0.068 to 0.210 mV, signoff sim, trim bench at tt),
 and the model's extraction deck at ss_cold converged on its first ramp (signoff sim, model bench at
 ss_cold).
