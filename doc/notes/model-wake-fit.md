@@ -12,3 +12,8 @@ at that run, 1.187 / 2.201, close to the fitted values of every corner. With it 
 The model's wake record runs 1.5 tau_wake plus 0.3 us, so the larger tau_wake lengthens it. At tt
 the model's wake run took 207 s of CPU, and the largest tau_wake (3.6 us at ss_hot) gives a record
 of 5.7 us there.
+
+The table was fitted again once the servo hold went back to 8 conversions, from the wake runs at the
+five corners with that hold (wake_us 0.997 us at tt, 1.497 at ss_cold, 1.622 at ss_hot, 0.934 at
+ff_cold and 1.184 at ff_hot; signoff sim, extracted core) and the pd_current runs, with the same
+WAKE_PER_TAU.
