@@ -32,14 +32,14 @@ let logic_level = supply_ramp[length(supply_ramp) - 1]
 alter @vrst[pwl] = [ 0 0 1u 0 1.00005u $&logic_level ]
 
 save v(outp) v(outn) v(ph2) @n.xcopies.xm9.nsg13_lv_nmos[ids]
-* The record runs to 3.4 us because the servo's hold of 13 conversions moves the end of the
-* approach at ss_hot to about 3 us.
+* The record runs to 3 us. The approach ends by 2.56 us at ss_hot, and the measurement needs four
+* more conversions inside its windows after that.
 * The time step is left to the error control up to 250 ps, as in the stage bench. ngspice lowers
 * trtol from 7 to 1 in any circuit with XSPICE devices, which costs 60 to 70 % more time points,
 * most of them at the clock edges. xtrtol puts the default back. Both settings give the same
 * figures at tt, ss_cold and ff_cold.
 set xtrtol=7
-tran 50p 3.4u 0 250p
+tran 50p 3u 0 250p
 let cm = (v(outp) + v(outn))/2
 let tail = @n.xcopies.xm9.nsg13_lv_nmos[ids]
 set wr_singlescale

@@ -56,8 +56,9 @@ def write_configs(out=OUT, config=CONFIG, limits=LIMITS):
 
 
 def run(copy, bench, corner, out=OUT):
+    # no mismatch samples, which signoff sim would otherwise add wherever a sampled row reads the bench
     folder = out / f"{bench}_{corner}"
-    done = subprocess.run(["signoff", "sim", str(copy), bench, "--corner", corner, "--out", str(folder)],
+    done = subprocess.run(["signoff", "sim", str(copy), bench, "--corner", corner, "--samples", "0", "--out", str(folder)],
                           capture_output=True, text=True)
     (out / f"{bench}_{corner}.log").write_text(done.stdout + done.stderr)
     return folder, done

@@ -30,5 +30,6 @@ summing-node switches and their charge reaches the sample. The worst error over 
 conversions was 0.171 % FS, over the 0.1 % FS transfer limit in four conversions, against
 0.0115 % FS from the same bench on the unpatched tree at b288cdd (`--out build/dev/logic`), so
 the model run now catches this fault by its transfer error too, and not only by its phase order.
-The same runs before pd landed gave 0.019 % and 0.0006 % FS. What raised the unpatched figure
-twentyfold has not been looked into yet.
+The same runs before pd landed gave 0.019 % and 0.0006 % FS. Once the power-down circuits and
+the model's power-down were merged, the unpatched tree gave 0.00058 % FS again (signoff sim, logic
+bench, at 8aaa036), so the twentyfold rise at b288cdd did not last. Its cause was not looked into.
