@@ -24,3 +24,8 @@ The wake-up is slowest at ss_hot, 65 ns (one conversion) inside the 2 us row, be
 there starts 148 mV from its final value and moves the common mode by only 5 to 11 mV a
 conversion. The records of ss_cold and ss_hot ran to the bench's 2.35 us end, because the common
 mode still crept by more than 0.5 mV a conversion after it entered the 10 mV window.
+
+With the hold back at 8 conversions (doc/notes/servo-hold-count.md), the sign-off run at dfd9b48
+gave wake-ups of 0.934 to 1.622 us and servo ratios of 0.58 to 0.79 at tt and the ss corners, and
+1.454 (ff_cold) and 1.710 (ff_hot) at the fast corners, where the row stays open. The slowest
+wake-up, at ss_hot, now has 0.38 us in hand.
