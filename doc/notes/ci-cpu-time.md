@@ -20,3 +20,7 @@ trim_hold: the trim search solves one deck a code, and each deck ramps the suppl
 search that ramps once and then changes the code by `alter` of the code sources, without a reset,
 would bring it back near its old time. The wake and recover records are already stopped as soon
 as the measurement can decide.
+
+The final run at 8958e84, with the 3 us start-up record, took 14065 s of user time and 72 s of
+system time, 235.6 CPU minutes, so CI stays over its budget until trim_hold or the power-down
+benches are made cheaper.
