@@ -292,8 +292,7 @@ def waking(bench, parameters):
         wake, current = power_down_figures(time_points, vectors, parameters["tau_wake"])
     except MeasureError as error:
         raise BenchError(f"model wake: {error}") from None
-    return {"model_wake_us": wake * 1e6, "tau_wake_us": parameters["tau_wake"] * 1e6,
-            "ipd_ua": parameters["ipd"] * 1e6, "model_pd_supply_ua": current * 1e6}
+    return {"model_wake_us": wake * 1e6, "model_pd_supply_ua": current * 1e6}
 
 
 def distortion(bench, parameters):
@@ -320,10 +319,9 @@ def main(argv=None):
         parameters, figures = extract(bench, power_down)
         figures.update(distortion(bench, parameters))
         figures.update(settling(bench, parameters))
+        figures.update({"tau_wake_us": parameters["tau_wake"] * 1e6, "ipd_ua": parameters["ipd"] * 1e6})
         if bench.corner in WAKE_CORNERS:
             figures.update(waking(bench, parameters))
-        else:
-            figures.update({"tau_wake_us": parameters["tau_wake"] * 1e6, "ipd_ua": parameters["ipd"] * 1e6})
     except (BenchError, ExtractError) as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
