@@ -249,3 +249,8 @@ The landing that closed the corners, drew the core and brought the model, the lo
      - medium
      - The hold steers the servo pair's tail current to vss, so the integrator receives nothing and the reservoir keeps its charge.
      - wake_up_time_mismatch at tt; the logic bench's hold cases.
+   * - P6
+     - The documents called ss_cold the swing's worst corner, and the stage bench's excursion steady operation's.
+     - low
+     - They now give the smaller swing hot at low supply, and the ph2 spike past 12.5 mV at ss_hot.
+     - None (documents).

@@ -166,9 +166,10 @@ no longer winds up while the CMFB brings the outputs to vcm. Its own approach st
 the final value at ff_cold and ff_hot, where its loop gain is highest, so startup_servo_ratio
 (1.288 and 1.940) and wake_servo_ratio (1.454 and 1.710) are missed there. The start-up takes
 1.81 to 2.56 us and the wake-up 0.93 to 1.62 us at every corner. The summing switches are
-bootstrapped 2 um devices, and the summing nodes' common mode stays within 7.1 to 11.3 mV of vcmi
-in the amplify phase (row input_cm_excursion). Every static deck brings its fixture up by a supply
-ramp, and every static operating point converged at every corner and sample. Every other row is
+bootstrapped 2 um devices, and in the stage bench's record the summing nodes' common mode stays
+within 7.1 to 11.3 mV of vcmi in the amplify phase (row input_cm_excursion). Every static deck
+brings its fixture up by a supply ramp, and every static operating point converged at every corner
+and sample. Every other row is
 met, among them the power-down current of 0.334 uA at tt with the clock stopped, the model's
 settling within 0.04 to 8.1 % of the transistors', the logic bench and reset test with no failure,
 and the routed phase generator with 1.281 ns of setup slack, 0.130 ns of hold slack and no
@@ -185,8 +186,11 @@ their operating level by continuation, in the same run:
 
 At -50 mV the tail falls by 20 to 34 % at tt and the cold corners, where the tail sits near 29 to
 37 mV, and by under 1 % at the hot corners (ac bench's printed sweep in the same run). The stage's
-own excursion stays within 12.5 mV (row input_cm_excursion). The crossings of the specification's
-ranges are in doc/crossings.md, and the tolerances of the user's references in doc/references.md.
+own excursion stays within 12.5 mV in the stage bench's record after a static start (row
+input_cm_excursion). In steady operation a common-mode spike of under a nanosecond at the start of
+ph2, after each full-scale conversion, goes past 12.5 mV at ss_hot. The crossings of the
+specification's ranges are in doc/crossings.md, and the tolerances of the user's references in
+doc/references.md.
 
 Time of each bench in that run, read from the run folders' file times (the wall time of each run,
 with one ngspice thread a run and signoff running several at a time on 8 cores):

@@ -86,7 +86,11 @@ The input common-mode range assumes the stage's summing-node switches of the tab
 about 1.6 fC each on the summing nodes as they open (1.63 fC at 0.49 V and 1.52 fC at 0.35 V with
 the ss_cold models, switch bench). The summing nodes' common mode then moves in the amplify phase
 by the figures of row input_cm_excursion in the results below, which must stay inside the 12.5 mV
-over which the tail current is held. Larger switches inject more and can take it past that range.
+over which the tail current is held. These figures come from the stage bench's short record after
+a static start. In steady operation each full-scale conversion adds a common-mode spike of under a
+nanosecond on the summing nodes at the start of ph2, which goes past 12.5 mV at ss_hot. The tail
+rows hold the tail current within 5 % over twice that range. Larger switches inject more and can
+take the excursion further past it.
 
 The user's references were moved one at a time in copies of the fixtures, with the stage's input
 held at 0.6 V common mode, and the stage, settle and ac benches run at tt and ff_hot (make
@@ -225,7 +229,9 @@ The settling plot shows the stage's differential output against its own final va
 ![settling](plots/settling.png)
 
 The incremental gain is the slope of a .dc sweep of the differential output at ss_cold, the
-corner with the least headroom. The swing is the span over which it stays at or above 60 dB.
+corner at which the specification gives the swing. The swing is the span over which it stays at
+or above 60 dB. The swing is smaller hot at low supply: 1.186 Vpp at ff, 1.08 V, 105 C (make
+crossings at 39b8346, schematic with the extracted core, doc/crossings.md).
 
 ![incremental gain over the swing](plots/swing.png)
 
