@@ -230,8 +230,9 @@ The settling plot shows the stage's differential output against its own final va
 
 The incremental gain is the slope of a .dc sweep of the differential output at ss_cold, the
 corner at which the specification gives the swing. The swing is the span over which it stays at
-or above 60 dB. The swing is smaller hot at low supply: 1.186 Vpp at ff, 1.08 V, 105 C (make
-crossings at 39b8346, schematic with the extracted core, doc/crossings.md).
+or above 60 dB. The swing is smaller hot at low supply: 1.184 Vpp at ff, 1.08 V, 105 C with slow
+passives and 1.186 Vpp with fast (make crossings at 39b8346, schematic with the extracted core,
+doc/crossings.md).
 
 ![incremental gain over the swing](plots/swing.png)
 
